@@ -1,0 +1,1 @@
+"""KEESAR product code: code reconstruction, levels measurement and production trim."""

@@ -1,0 +1,39 @@
+"""What signoff gives a command bench: corner, paths and the run folder."""
+
+import os
+from pathlib import Path
+
+from .spice import root
+
+
+class BenchSetupError(RuntimeError):
+    """The bench was started without what it needs."""
+
+
+def corner():
+    """The corner's name, supply, temperature, references and the two files signoff writes."""
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM",
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchSetupError("not started by signoff: " + ", ".join(missing) + " unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchSetupError(f"{name} names a missing file: {os.environ[name]}")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vref": float(os.environ["SIGNOFF_VREF"]),
+        "vcm": float(os.environ["SIGNOFF_VCM"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def cell_file(name):
+    path = root() / "cells" / f"{name}.spice"
+    if not path.is_file():
+        raise BenchSetupError(f"missing cell file {path}")
+    return path

@@ -1,0 +1,141 @@
+"""Running ngspice for the command benches.
+
+Batch decks go through the ngspice program. The trim search needs one
+simulator session for a whole mismatch sample, so it drives libngspice.
+"""
+
+import ctypes
+import ctypes.util
+import os
+import subprocess
+from pathlib import Path
+
+from .figures import BenchOutputError
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+ERROR_MARKS = ("Error:", "error:", "ERROR", "Fatal", "fatal", "doAnalyses", "simulation(s) aborted",
+               "no such vector", "Timestep too small")
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, or reported an error that voids the run."""
+
+
+def root():
+    return Path(os.environ.get("KEESAR_ROOT", Path(__file__).resolve().parent.parent))
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", root() / "build" / "work"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def check_log(text, where):
+    for line in text.splitlines():
+        if any(mark in line for mark in ERROR_MARKS):
+            raise SimulationError(f"{where}: {line.strip()}")
+
+
+def run_batch(deck_text, name, folder=None):
+    """Run one deck with ngspice -b in the run folder and return its output."""
+    folder = Path(folder) if folder else run_folder()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    check_log(result.stdout, str(deck))
+    return result.stdout
+
+
+def start_batches(jobs, folder=None):
+    """Start several decks at once; jobs is a list of (name, deck_text)."""
+    folder = Path(folder) if folder else run_folder()
+    running = []
+    for name, text in jobs:
+        (folder / f"{name}.sp").write_text(text)
+        log = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, text=True)
+        running.append((name, process, log))
+
+    outputs = {}
+    for name, process, log in running:
+        code = process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        if code != 0:
+            raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
+        check_log(text, name)
+        outputs[name] = text
+    return outputs
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+
+class Session:
+    """One libngspice session: load a deck once, then run commands on it.
+
+    Every line ngspice prints is kept; an error line raises SimulationError
+    at the command that caused it.
+    """
+
+    def __init__(self, log_path):
+        name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
+        self.lib = ctypes.CDLL(name)
+        self.lines = []
+        self.exited = False
+        self.log_path = Path(log_path)
+        self._callbacks = (_PRINT(self._on_print), _STATUS(lambda *a: 0), _EXIT(self._on_exit))
+        self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
+                              None, None, None, None)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+
+    def _on_print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.exited = True
+        return 0
+
+    def command(self, text):
+        mark = len(self.lines)
+        self.lib.ngSpice_Command(text.encode())
+        new = "\n".join(self.lines[mark:])
+        self.log_path.write_text("\n".join(self.lines))
+        if self.exited:
+            raise SimulationError(f"ngspice exited at '{text}'")
+        check_log(new, f"ngspice '{text}'")
+        return new
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise BenchOutputError(f"ngspice has no vector '{name}'")
+        return [info.contents.real[i] for i in range(info.contents.length)]
