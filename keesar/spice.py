@@ -102,6 +102,8 @@ class Session:
     """
 
     def __init__(self, log_path):
+        # compatibility mode is read from .spiceinit at start, in the current folder
+        os.chdir(Path(log_path).parent)
         name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
         self.lib = ctypes.CDLL(name)
         self.lines = []

@@ -112,7 +112,7 @@ class ArrayBench:
         self.session.command(f"alterparam vdd={vdd}")
         self.session.command("reset")
         self.session.command(f"option temp={temp}")
-        self.session.command(f"tran 0.05n {STOP}n")
+        self.session.command(f"tran 1n {STOP}n")
 
         errors = []
         for side in ("p", "n"):

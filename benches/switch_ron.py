@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Sweep the on-resistance of every sampling and switch-box gate at each corner and write runs/switch_ron.md."""
+
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "switch_ron.sp"
+CELLS = ["keesar_swbox", "keesar_sampler"]
+LIMITS = ROOT / "signoff" / "keesar.limits.toml"
+REPORT = ROOT / "runs" / "switch_ron.md"
+WORK = ROOT / "build" / "switch_ron"
+
+UNITS = {8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+SIDE_UNITS = 256
+SOURCE_OHM = 1e3
+TOP_WIRE_FF = 70.0
+X_UNITS = 15 + 2.21
+X_WIRE_FF = 4.0
+SAMPLE_BUDGET_NS = 10.0
+BOX_BUDGET_NS = 3.0
+
+# box multiplier and the largest bit it drives
+BOXES = [(16, 8), (8, 7), (4, 6), (2, 5), (1, 4)]
+
+
+def header(corner):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap_res = "typical" if res == "nom" else res
+    rescap_cap = "typical" if cap == "nom" else cap
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{res}.spice",
+        f".include {kit}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for name in ["models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"]:
+        lines.append(f".include {kit}/continuous/{name}.spice")
+    lines += [
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
+        f".include {kit}/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return lines
+
+
+def deck(corner):
+    title, *body = DECK.read_text().splitlines()
+    cells = []
+    for cell in CELLS:
+        cells += (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+    return "\n".join([title] + header(corner) + cells + body) + "\n"
+
+
+def simulate(corner):
+    folder = WORK / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "switch_ron.sp").write_text(deck(corner))
+    (folder / "switch_ron.txt").unlink(missing_ok=True)
+    run = subprocess.run(["ngspice", "-b", "switch_ron.sp"], cwd=folder,
+                         capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    table = folder / "switch_ron.txt"
+    if run.returncode != 0 or not table.exists():
+        raise RuntimeError(f"ngspice failed (exit {run.returncode}), see {folder / 'run.log'}")
+    names, *rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
+    data = {name: [float(row[i]) for row in rows] for i, name in enumerate(names)}
+    if len(rows) != 121:
+        raise RuntimeError(f"expected 121 sweep points, read {len(rows)}")
+    return data
+
+
+def at(data, name, volts):
+    index = min(range(len(data["v-sweep"])), key=lambda i: abs(data["v-sweep"][i] - volts))
+    return data[name][index]
+
+
+def worst(data, name):
+    index = max(range(len(data[name])), key=lambda i: data[name][i])
+    return data[name][index], data["v-sweep"][index]
+
+
+def judge(corner, data):
+    unit = data["unit_ff"][0] * 1e-15
+    side = SIDE_UNITS * unit
+    vref = corner["params"]["vref"]
+    vcm = corner["params"]["vcm"]
+    rows = []
+
+    # sampling gates, worst point over the input range
+    for bit in range(8, -1, -1):
+        ohm, volts = worst(data, f"sample{bit}")
+        tau = SOURCE_OHM * side + ohm * UNITS[bit] * unit
+        rows.append((f"sample C{bit}", "worst", ohm, volts, tau, SAMPLE_BUDGET_NS, ohm, volts))
+
+    # resets at VCM
+    for name, label, cap in [("top", "top-plate reset", side + TOP_WIRE_FF * 1e-15),
+                             ("coupling", "coupling-node reset", X_UNITS * unit + X_WIRE_FF * 1e-15)]:
+        ohm = at(data, name, vcm)
+        peak, where = worst(data, name)
+        rows.append((label, "VCM", ohm, vcm, ohm * cap, SAMPLE_BUDGET_NS, peak, where))
+
+    # box gates at their own rail
+    for k, bit in BOXES:
+        for gate, rail in [("vref", vref), ("vcm", vcm), ("vss", 0.0)]:
+            ohm = at(data, f"{gate}{k}", rail)
+            peak, where = worst(data, f"{gate}{k}")
+            label = f"{gate.upper()} gate k={k} (C{bit})"
+            rows.append((label, "rail", ohm, rail, ohm * UNITS[bit] * unit, BOX_BUDGET_NS, peak, where))
+    return [(label, how, ohm, volts, tau * 1e9, budget, peak, where)
+            for label, how, ohm, volts, tau, budget, peak, where in rows]
+
+
+def report(results):
+    lines = [
+        "# Switch on-resistance sweep",
+        "",
+        "Made by `make -f mk/switch.mk switch-sweep` (benches/switch_ron.py with benches/switch_ron.sp),",
+        "schematic cells, one ngspice DC sweep of 0 to 1.2 V in 10 mV steps at each corner.",
+        "",
+        "A sampling gate is judged at its worst point over the input range, with",
+        "tau = (1 kOhm) C_side + R_on C_k under 10 ns. The top-plate and coupling-node resets are judged",
+        "at VCM against the same 10 ns, with the top-plate wire load and the coupling node's trim caps.",
+        "A switch-box gate only settles its plate at its own rail (VREF 1.2 V, VCM 0.6 V, VSS 0 V),",
+        "so it is judged there with tau = R_on C_k under 3 ns, C_k being the largest bit that box",
+        "size drives. The last column gives the highest R_on anywhere in the sweep for reference.",
+        "",
+    ]
+    failed = False
+    for corner, rows, error in results:
+        lines.append(f"## {corner}")
+        lines.append("")
+        if error:
+            lines.append(f"Failed: {error}")
+            lines.append("")
+            failed = True
+            continue
+        lines.append("| gate | judged at | R_on (kOhm) | at (V) | tau (ns) | budget (ns) | result | highest R_on in sweep (kOhm, V) |")
+        lines.append("|---|---|---|---|---|---|---|---|")
+        for label, how, ohm, volts, tau, budget, peak, where in rows:
+            result = "pass" if tau < budget else "FAIL"
+            failed |= result == "FAIL"
+            lines.append(f"| {label} | {how} | {ohm / 1e3:.3g} | {volts:.2f} | {tau:.3g} | {budget:g} | {result} | {peak / 1e3:.3g} at {where:.2f} |")
+        lines.append("")
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines))
+    return failed
+
+
+def main():
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    results = []
+    for corner in corners:
+        try:
+            rows = judge(corner, simulate(corner))
+            results.append((corner["name"], rows, None))
+        except (RuntimeError, KeyError, ValueError, IndexError) as error:
+            results.append((corner["name"], [], str(error)))
+    failed = report(results)
+    print(f"wrote {REPORT.relative_to(ROOT)}")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,182 @@
+"""Whole-converter decks: keesar_adc on the bench's board, and its codes read back."""
+
+import math
+
+from . import benchenv
+from .figures import BenchOutputError
+from .levels import code_value
+from .spice import root
+from .trim import twos_complement_bits
+
+PERIOD_NS = 62.5
+CYCLES = 16
+CLOCK_DELAY_NS = 10.0
+RESET_RELEASE_NS = 40.0
+# RST_N leaves the counter idle; it counts 14, 15 and starts cycle 0 at the fourth edge
+FIRST_START_EDGE = 4
+EDGE_NS = 0.2
+INPUT_EDGE_NS = 1.0
+LSB_V = 2.4 / 1024
+
+CORE_CELLS = ["keesar_comparator", "keesar_plates", "keesar_core", "keesar_adc"]
+
+
+def start_ns(index):
+    """Time of the rising edge that opens conversion `index` (SAMP rises)."""
+    return CLOCK_DELAY_NS + (FIRST_START_EDGE + CYCLES * index) * PERIOD_NS
+
+
+def stop_ns(count):
+    return start_ns(count - 1) + 15 * PERIOD_NS
+
+
+def logic_lines(variant):
+    """Includes for the SAR logic: cosimulated, or synthesised as transistors."""
+    built = root() / "build" / "logic"
+    if variant == "cosim":
+        needed = [built / "keesar_sar.vvp", built / "hd_cells.spice"]
+        cell = root() / "cells" / "keesar_logic.spice"
+    else:
+        needed = [built / "keesar_logic_tr.spice", built / "hd_cells.spice"]
+        cell = built / "keesar_logic_tr.spice"
+    for path in needed + [cell]:
+        if not path.is_file():
+            raise benchenv.BenchSetupError(f"missing {path}: run make logic first")
+    lines = [f".include {built / 'hd_cells.spice'}", f".include {cell}"]
+    if variant == "cosim":
+        lines.append(f".model keesar_sar_cosim d_cosim(simulation=\"ivlng\" "
+                     f"sim_args=[\"{built / 'keesar_sar.vvp'}\"])")
+    return lines
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")"
+
+
+def held_levels(values, at_edge=8):
+    """PWL points holding values[k] through conversion k; changes mid-conversion."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        change = start_ns(index - 1) + at_edge * PERIOD_NS
+        points += [(change, values[index - 1]), (change + INPUT_EDGE_NS, values[index])]
+    return points
+
+
+def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter"):
+    """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
+
+    The input is differential about VCM through 1 kOhm per pin; the trim words
+    are pins and change between conversions.
+    """
+    count = len(conversions)
+    vcm = setup["vcm"]
+    lines = [f"* KEESAR {title} bench",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}"]
+    lines += [f".include {benchenv.cell_file(name)}" for name in CORE_CELLS]
+    lines += logic_lines(variant)
+    lines += ["",
+              "* supplies, and the reference pins through the board",
+              "Vvdd vdd 0 {vdd}",
+              "Vvref vref_board 0 {vref}",
+              "Rvref vref_board vref 10",
+              "Cvref vref 0 100n",
+              "Vvcm vcm_board 0 {vcm}",
+              "Rvcm vcm_board vcm 10",
+              "Cvcm vcm 0 100n",
+              "",
+              "* clock, reset and enable through 50 ohm",
+              f"Vclk clk_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n "
+              f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+              "Rclk clk_src clk 50",
+              f"Vrst rst_src 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+              "Rrst rst_src rst_n 50",
+              "Ven en_src 0 {vdd}",
+              "Ren en_src en 50",
+              ""]
+
+    lines.append("* input, differential about VCM, through 1 kOhm a pin")
+    for pin, sign in (("inp", 1), ("inn", -1)):
+        values = [f"{vcm + sign * x * LSB_V / 2:.7f}" for x, _, _ in conversions]
+        lines += [f"Vvin_{pin} vin_{pin}_src 0 {pwl(held_levels(values))}",
+                  f"Rvin_{pin} vin_{pin}_src v{pin} 1k"]
+
+    lines.append("")
+    lines.append("* trim words, two's complement")
+    for side, column in (("p", 1), ("n", 2)):
+        bits = [twos_complement_bits(conv[column]) for conv in conversions]
+        for position, bit in enumerate((3, 2, 1, 0)):
+            values = ["{vdd}" if b[position] else "0" for b in bits]
+            lines += [f"Vtrim{side}{bit} trim{side}{bit}_src 0 {pwl(held_levels(values, at_edge=14))}",
+                      f"Rtrim{side}{bit} trim{side}{bit}_src trim{side}{bit} 50"]
+
+    trims = " ".join(f"trim{side}{bit}" for side in "pn" for bit in (3, 2, 1, 0))
+    mags = " ".join(f"mag{bit}" for bit in range(8, -1, -1))
+    pins = f"vdd 0 vref vcm vinp vinn clk rst_n en {trims} sign {mags} done"
+    if split_logic_supply:
+        lines += ["", "* the macro's two parts, the logic on a supply of its own", "Vvdd_logic vdd_logic 0 {vdd}"]
+        lines += macro_parts(pins.split())
+    else:
+        lines += ["", "* the macro", f"Xadc {pins} keesar_adc"]
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              f"tran 0.1n {stop_ns(count):.3f}n"]
+    for index in range(count):
+        read = start_ns(index) + 14.5 * PERIOD_NS
+        lines.append(f"meas tran done_{index} max v(done) from={start_ns(index) + 12.5 * PERIOD_NS:.3f}n "
+                     f"to={read:.3f}n")
+        for node in ["sign"] + [f"mag{bit}" for bit in range(9)]:
+            lines.append(f"meas tran {node}_{index} find v({node}) at={read:.3f}n")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def macro_parts(pins):
+    """keesar_adc's instances wired to the bench's nets, the logic's VDD apart."""
+    body = benchenv.cell_file("keesar_adc").read_text().splitlines()
+    header = next(line for line in body if line.lower().startswith(".subckt"))
+    ports = header.split()[2:]
+    if len(ports) != len(pins):
+        raise benchenv.BenchSetupError("keesar_adc's ports changed: the power bench must follow")
+    net = dict(zip(ports, pins))
+
+    lines = []
+    for line in body:
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        nodes = [net.get(node, f"adc_{node.lower()}") for node in fields[1:-1]]
+        if fields[-1] == "keesar_logic":
+            if fields[-3] != "VDD":
+                raise benchenv.BenchSetupError("keesar_logic's supply is no longer its last but one port")
+            nodes[-2] = "vdd_logic"
+        lines.append(" ".join([fields[0]] + nodes + [fields[-1]]))
+    return lines
+
+
+def read_codes(output, count, vdd):
+    """Codes of `count` conversions from the deck's measures, as (sign, mag, value)."""
+    from .figures import read_figures
+    names = [f"done_{k}" for k in range(count)]
+    names += [f"{node}_{k}" for k in range(count) for node in ["sign"] + [f"mag{b}" for b in range(9)]]
+    figures = read_figures(output, names)
+
+    codes = []
+    for index in range(count):
+        if figures[f"done_{index}"] < vdd / 2:
+            raise BenchOutputError(f"conversion {index}: DONE never rose")
+        bits = {}
+        for node in ["sign"] + [f"mag{b}" for b in range(9)]:
+            level = figures[f"{node}_{index}"] / vdd
+            if 0.2 < level < 0.8:
+                raise BenchOutputError(f"conversion {index}: {node} sits at {level:.2f} of VDD")
+            bits[node] = 1 if level > 0.5 else 0
+        mag = sum(bits[f"mag{b}"] << b for b in range(9))
+        codes.append((bits["sign"], mag, code_value(bits["sign"], mag)))
+    return codes
+
+
+def ideal(x):
+    """The code an ideal KEESAR gives for x LSB, for reports."""
+    return code_value(1 if x < 0 else 0, min(511, int(math.floor(abs(x)))))

@@ -1,0 +1,41 @@
+# Design failures
+
+## Switch box sizes written as subcircuit parameters
+
+The first keesar_swbox computed its widths from k on local `.param` lines. In the sign-off
+run ngspice reported "Mismatch: 9 formal but 1 actual params" for the box and every width came
+out undefined, so the settle bench stopped before the transient. A small deck with the same
+lines runs, so the cause is not isolated (the sign-off netlist also carries the box twice,
+once for keesar_trim). The widths are now written as expressions of k on each device line.
+
+## Narrow sampling gates of C3 to C0
+
+Scaled strictly by weight, the track gates of the small bits came out at 0.75 to 3 um of nfet,
+where the threshold rises with narrow width. At ss, -20 C and 1.6 V the C3 gate measured
+159 kOhm at 0.87 V, giving tau = 10.0 ns against the 10 ns budget (switch sweep). C4 to C0 are
+now drawn 15 to 35 % wider than their share, and the worst of them is 8.4 ns.
+
+## Preamp gain short of 6 with a 0.35 V load drop
+
+The first preamp used an L = 0.15 um pair and a load drop of about 0.4 V, as planned from
+gain = I R / (n kT/q) with n near 1.3. It gave a gain of 3.5 at tt and 2 at ss_cold. The short
+pfet has a slope factor near 2.2 and, at L = 0.15 um, a gm/gds near 9, so its own output
+resistance halved the load. The pair is now L = 0.18 um (gm/gds near 20) and the load drop is
+raised to about 0.75 V at tt (0.47 V at ss_cold, 1.03 V at ff_hot), which gives a gain of
+6.1 to 7.2. The output common mode is therefore well above 0.35 V, and the latch takes it
+because its input pair is PMOS.
+
+## Short tail mirror lost its ratio over corners
+
+With the tail and the bias diode both at L = 0.15 um, the tail ran at 0.25 V across it at
+ss_cold and 0.75 V at ff_hot against the diode's 0.6 to 0.8 V, and drain-induced barrier
+lowering moved the ratio of ten to 4.5 at ss_cold and 20 at ff_hot. Both are now L = 0.5 um
+and wide enough to stay in weak inversion, and the ratio holds between 8.7 and 9.9.
+
+## Latch memory from the set-reset gates
+
+The NOR set-reset latch first hung straight on the StrongARM outputs. Its input loading
+depended on the held state, so after a decision of one sign a 0.23 mV input of the other sign
+(1.5 mV at the latch) was resolved the old way at tt. Two identical inverters now separate
+the StrongARM from a NAND set-reset latch, and every 0.23 mV decision after a 300 mV or
+600 mV one of the other sign is correct at the three corners.
