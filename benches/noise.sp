@@ -28,6 +28,17 @@ VSS vss 0 0
 
 XCOMP topp topn strobe en dec decb vdd vss keesar_comparator
 
+* one array in track, for kT/C
+* SAMP and SAMPE are held high, so every bottom plate follows VIN through its gate and the top
+* plate sits on VCM through its reset switch. The sampled charge noise is that of the voltage
+* across the array, taken here across C8, which holds half of it.
+VSIG vsig vcm dc 0 ac 1
+RSRC vsig vin 1k
+VSAMP samp 0 {vdd}
+XSAMPLE vin tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ttop tx samp samp vcm vdd vss keesar_sampler
+XARRAY ttop vcm tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm tx vcm vcm vss keesar_cdac
+
 * the held decision starts on one side
 .nodeset v(dec)=0 v(decb)={vdd}
 
@@ -60,6 +71,17 @@ echo "comparator_gain = $&comparator_gain_v"
 echo "comparator_bw_hz = $&comparator_bw_v"
 echo "comparator_noise_uv = $&comparator_noise_uv"
 echo "comparator_lsb = $&comparator_lsb_v"
+
+* sampled noise of one array; both arrays add, uncorrelated
+noise v(tb8, ttop) VSIG dec 20 1k 10g
+set ktc_noise = $curplot
+setplot $ktc_noise
+let ktc_side_uv = onoise_total * 1e6
+let ktc_lsb_v = sqrt(2) * onoise_total / 2.34e-3
+let total_lsb_v = sqrt(ktc_lsb_v^2 + {$comparator_noise}.comparator_lsb_v^2)
+echo "ktc_side_uv = $&ktc_side_uv"
+echo "ktc_lsb = $&ktc_lsb_v"
+echo "total_lsb = $&total_lsb_v"
 .endc
 
 .end

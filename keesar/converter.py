@@ -33,19 +33,21 @@ def stop_ns(count):
 def logic_lines(variant):
     """Includes for the SAR logic: cosimulated, or synthesised as transistors."""
     built = root() / "build" / "logic"
+    cells = built / "keesar_logic_cells.spice"
     if variant == "cosim":
-        needed = [built / "keesar_sar.vvp", built / "hd_cells.spice"]
-        cell = root() / "cells" / "keesar_logic.spice"
+        logic = root() / "cells" / "keesar_logic.spice"
+        needed = [cells, logic, built / "keesar_sar_cosim.vvp"]
     else:
-        needed = [built / "keesar_logic_tr.spice", built / "hd_cells.spice"]
-        cell = built / "keesar_logic_tr.spice"
-    for path in needed + [cell]:
+        # the transistor view carries its own copy of the kit cells
+        logic = built / "keesar_logic_tr.spice"
+        needed = [logic]
+    for path in needed:
         if not path.is_file():
             raise benchenv.BenchSetupError(f"missing {path}: run make logic first")
-    lines = [f".include {built / 'hd_cells.spice'}", f".include {cell}"]
+    lines = [f".include {path}" for path in needed if path.suffix == ".spice"]
     if variant == "cosim":
-        lines.append(f".model keesar_sar_cosim d_cosim(simulation=\"ivlng\" "
-                     f"sim_args=[\"{built / 'keesar_sar.vvp'}\"])")
+        lines.append(f".model keesar_sar_cosim d_cosim simulation=\"ivlng\" "
+                     f"sim_args=[\"{built / 'keesar_sar_cosim.vvp'}\"] delay=10p")
     return lines
 
 
@@ -62,7 +64,8 @@ def held_levels(values, at_edge=8):
     return points
 
 
-def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter"):
+def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
+         stop=None, measures=()):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
@@ -121,14 +124,15 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
     lines += ["",
               ".control",
               "set num_threads=1",
-              f"tran 0.1n {stop_ns(count):.3f}n"]
+              f"tran 1n {stop or stop_ns(count):.3f}n"]
+    lines += list(measures)
     for index in range(count):
         read = start_ns(index) + 14.5 * PERIOD_NS
         lines.append(f"meas tran done_{index} max v(done) from={start_ns(index) + 12.5 * PERIOD_NS:.3f}n "
                      f"to={read:.3f}n")
         for node in ["sign"] + [f"mag{bit}" for bit in range(9)]:
             lines.append(f"meas tran {node}_{index} find v({node}) at={read:.3f}n")
-    lines += [".endc", ".end"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

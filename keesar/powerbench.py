@@ -23,21 +23,17 @@ def main():
 
     inputs = [AMPLITUDE_LSB * math.sin(2 * math.pi * SINE_TURNS * k / CONVERSIONS)
               for k in range(CONVERSIONS)]
-    text = converter.deck(setup, [(x, 0, 0) for x in inputs], variant="transistors",
-                           split_logic_supply=True, title="power")
-
     # average over whole conversions after the first, which starts from reset
     begin = converter.start_ns(1)
     end = converter.start_ns(CONVERSIONS - 1) + converter.CYCLES * converter.PERIOD_NS
-    text = text.replace(f"tran 0.1n {converter.stop_ns(CONVERSIONS):.3f}n",
-                        f"tran 0.1n {end:.3f}n")
     measures = [
         f"meas tran i_vdd_avg avg i(Vvdd) from={begin:.3f}n to={end:.3f}n",
         f"meas tran i_vref_avg avg i(Vvref) from={begin:.3f}n to={end:.3f}n",
         f"meas tran i_vcm_avg avg i(Vvcm) from={begin:.3f}n to={end:.3f}n",
         f"meas tran i_logic_avg avg i(Vvdd_logic) from={begin:.3f}n to={end:.3f}n",
     ]
-    text = text.replace(".endc", "\n".join(measures) + "\n.endc")
+    text = converter.deck(setup, [(x, 0, 0) for x in inputs], variant="transistors",
+                          split_logic_supply=True, title="power", stop=end, measures=measures)
     output = run_batch(text, "power", folder)
 
     figures = read_figures(output, ["i_vdd_avg", "i_vref_avg", "i_vcm_avg", "i_logic_avg"])

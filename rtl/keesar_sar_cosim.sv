@@ -1,0 +1,38 @@
+// d_cosim view of keesar_sar for Icarus
+// The Icarus shim passes at most 32 bits a port and keeps the declaration order, so the
+// outputs are split into four vectors. Bits are listed MSB first in the instance line.
+
+`timescale 1ns / 1ps
+
+module keesar_sar_cosim (
+    input  logic [11:0] digital_in,
+    output logic [20:0] sequence_p,
+    output logic [17:0] plates_n,
+    output logic [15:0] trims,
+    output logic [10:0] code
+);
+
+    keesar_sar sar (
+        .CLK   (digital_in[11]),
+        .RST_N (digital_in[10]),
+        .EN    (digital_in[9]),
+        .TRIMP (digital_in[8:5]),
+        .TRIMN (digital_in[4:1]),
+        .DEC   (digital_in[0]),
+        .SAMP  (sequence_p[20]),
+        .SAMPE (sequence_p[19]),
+        .STROBE(sequence_p[18]),
+        .UPP   (sequence_p[17:9]),
+        .DNP   (sequence_p[8:0]),
+        .UPN   (plates_n[17:9]),
+        .DNN   (plates_n[8:0]),
+        .TUPP  (trims[15:12]),
+        .TDNP  (trims[11:8]),
+        .TUPN  (trims[7:4]),
+        .TDNN  (trims[3:0]),
+        .SIGN  (code[10]),
+        .MAG   (code[9:1]),
+        .DONE  (code[0])
+    );
+
+endmodule

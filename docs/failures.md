@@ -39,3 +39,12 @@ depended on the held state, so after a decision of one sign a 0.23 mV input of t
 (1.5 mV at the latch) was resolved the old way at tt. Two identical inverters now separate
 the StrongARM from a NAND set-reset latch, and every 0.23 mV decision after a 300 mV or
 600 mV one of the other sign is correct at the three corners.
+
+## Cosimulated logic stalled and then aborted ngspice
+
+The first d_cosim view of the SAR logic had no timescale, so Icarus ran in units of 1 s. The
+shim advances the Verilog by whole units of SPICE time, so the logic never left time zero and
+every control stayed low. With `timescale 1ns / 1ps` added, the next failure was a single
+66-bit output vector, which ended ngspice without a message after the operating point. The
+Icarus shim carries at most 32 bits a port. The wrapper now has one 12-bit input and four
+output vectors of 21, 18, 16 and 11 bits, which Icarus keeps in declaration order.
