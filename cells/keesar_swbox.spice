@@ -43,7 +43,11 @@ XMcmn B cmon VCM VSS sky130_fd_pr__nfet_01v8 L=0.15 W={2*k} ad={0.29*2*k} as={0.
 XMcmp B cmonb VCM VDD sky130_fd_pr__pfet_01v8 L=0.15 W={2*k} ad={0.29*2*k} as={0.29*2*k} pd={2*(2*k)+0.58} ps={2*(2*k)+0.58}
 
 * VSS gate
-* A pfet to VSS would be off for the whole last half of the fall, so this gate is an nfet alone.
+* The pfet is off for the last half of the fall, so the nfet sets the settling and the pfet,
+* kept to half its width, only completes the transmission gate.
+XMgndin gndonb gndon VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={max(0.42,0.125*k)} ad={0.29*max(0.42,0.125*k)} as={0.29*max(0.42,0.125*k)} pd={2*(max(0.42,0.125*k))+0.58} ps={2*(max(0.42,0.125*k))+0.58}
+XMgndip gndonb gndon VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={max(0.84,0.25*k)} ad={0.29*max(0.84,0.25*k)} as={0.29*max(0.84,0.25*k)} pd={2*(max(0.84,0.25*k))+0.58} ps={2*(max(0.84,0.25*k))+0.58}
+XMgndp B gndonb VSS VDD sky130_fd_pr__pfet_01v8 L=0.15 W={0.75*k} ad={0.29*0.75*k} as={0.29*0.75*k} pd={2*(0.75*k)+0.58} ps={2*(0.75*k)+0.58}
 XMgnd B gndon VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={1.5*k} ad={0.29*1.5*k} as={0.29*1.5*k} pd={2*(1.5*k)+0.58} ps={2*(1.5*k)+0.58}
 
 .ends keesar_swbox

@@ -91,3 +91,48 @@ the plan added the cases C1 and C2. The last column names where the answer can b
      - At tt the convert bench converts +10.5 and -10.5 LSB with both trims at 0, then
        TRIMP = -8 alone, then TRIMN = -8 alone; each trim must raise MAG by one.
      - row trim_direction (convert bench, tt); tests/test_levels.py
+
+Review of the changes to the plan
+---------------------------------
+
+Two changes made while building the first cut were reviewed the same way, by a reviewer given
+only the KEESAR specification, the plan and the changes, working cases by hand and with short
+ngspice runs on the kit's models.
+
+The first change gives the switch box a fourth state: UP = DN = 1 opens every gate, and the
+logic holds every plate's box there while the sampler drives the plate (cycles 0 to 3). The
+reviewer worked the edge at cycle 3 (both controls falling, a brief pass through VREF or VSS,
+the sampler and the VCM gate overlapping), the edge at cycle 0, the magnitude steps, the off
+state over plates from 0 to 1.2 V at 1.6 V, and EN falling during sampling, and found it
+sound, since the top plate is already open when the bottom plates move. The trim boxes have no
+sampler and stay at VCM while SAMP is high, which the logic does.
+
+The second change raises the preamp's load drop, so its output common mode is 0.47 to 1.03 V
+over the corners in place of about 0.35 V, to reach a gain of 6 with the kit's short pfet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At ff, 1.6 V, 85 C (a crossing, not a CI corner) the load drop, which follows VDD
+       less a diode drop, falls to about 0.67 V and the gain to 5.0 to 5.3, below the floor
+       of 6. The hot pair's gm/gds of 13 to 14 caps the gain near 6 at any drop.
+     - Minor
+     - Open. A bias that holds the load drop independent of VDD (for example referred to
+       VREF) is the likely fix; the comparator noise and offset are to be carried at a gain
+       of 5 until then.
+     - pending: crossings
+   * - D2
+     - At ss_cold the pair's common source sits at 1.45 to 1.53 V, leaving 74 to 150 mV for
+       the tail; a mirror tail then loses 6 to 18 % of its current, and the output common
+       mode drops to 0.39 to 0.44 V with a gain of 5.7 to 6.3.
+     - Minor
+     - Open. The tail is L = 0.5 um and wide, ten times the bias diode; its current at
+       ss_cold is to be checked against its Vsd in the comparator bench.
+     - noise bench at ss_cold (comparator gain printed); pending: crossings

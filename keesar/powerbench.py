@@ -11,7 +11,7 @@ from . import benchenv, converter
 from .spice import run_folder, run_batch
 from .figures import read_figures
 
-CONVERSIONS = 4
+CONVERSIONS = 3
 AMPLITUDE_LSB = 256
 # cycles of the sine over the conversions, so the codes spread over mid-scale
 SINE_TURNS = 0.9
@@ -34,6 +34,8 @@ def main():
     ]
     text = converter.deck(setup, [(x, 0, 0) for x in inputs], variant="transistors",
                           split_logic_supply=True, title="power", stop=end, measures=measures)
+    # KLU cuts the time of the 2700-transistor logic by a third; this deck has no .noise
+    text = text.replace("set num_threads=1", "set num_threads=1\noption klu")
     output = run_batch(text, "power", folder)
 
     figures = read_figures(output, ["i_vdd_avg", "i_vref_avg", "i_vcm_avg", "i_logic_avg"])
