@@ -83,14 +83,16 @@ the plan added the cases C1 and C2. The last column names where the answer can b
      - Serious
      - At tt the convert bench also converts 0.5, 1.5, 2.5, 3.5 LSB and their negatives; each
        set must give four consecutive codes.
-     - row codes_consecutive (convert bench, tt); tests/test_levels.py
+     - row codes_consecutive (convert bench, tt) with planted fault C1_dead_c0;
+       tests/test_levels.py
    * - C2
      - Crossed TUP and TDN in the core reverse the trim; the trim bench drives the array
        itself and the convert rows run with codes near zero, so no row sees it.
      - Serious
      - At tt the convert bench converts +10.5 and -10.5 LSB with both trims at 0, then
        TRIMP = -8 alone, then TRIMN = -8 alone; each trim must raise MAG by one.
-     - row trim_direction (convert bench, tt); tests/test_levels.py
+     - row trim_direction (convert bench, tt) with planted fault C2_crossed_trim;
+       tests/test_levels.py
 
 Review of the changes to the plan
 ---------------------------------

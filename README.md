@@ -101,7 +101,18 @@ the logic holds every box open while the sampler drives its plate.
 Measured with `signoff sim signoff/keesar.toml BENCH --corner C` on this machine, schematic
 netlists, one ngspice thread a run.
 
-<!-- cpu: filled from the recorded run -->
+| Bench | Corner | CPU time | Runs in a sign-off |
+|---|---|---|---|
+| settle | tt | 46 s | 3 corners, and again at 3 corners for fault F1 |
+| noise | tt | 1.3 s | 3 corners |
+| trim | tt, one mismatch sample | 38 s (4 short transients in one libngspice session) | 20 samples at 3 corners |
+| convert | tt (trim, 6 levels, 8 steps, 6 trim cases in three parallel decks) | 16.7 min | 3 corners, and at tt for faults C1 and C2 |
+| convert | ss_cold (trim, 6 levels) | 6.5 min | |
+| convert | ff_hot (trim, 6 levels) | 4.8 min | |
+| power | tt (3 conversions, logic as 2669 transistors) | 7.2 min | tt |
+
+One whole-converter conversion with cosimulated logic costs about one CPU-minute at a 1 ns
+print step; with the logic as transistors it costs about 2.4.
 
 ## No stability or start-up row
 

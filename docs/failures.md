@@ -48,3 +48,28 @@ every control stayed low. With `timescale 1ns / 1ps` added, the next failure was
 66-bit output vector, which ended ngspice without a message after the operating point. The
 Icarus shim carries at most 32 bits a port. The wrapper now has one 12-bit input and four
 output vectors of 21, 18, 16 and 11 bits, which Icarus keeps in declaration order.
+
+## Whole-converter transient stopped with a timestep too small
+
+The first convert deck ran its transient with a 0.1 ns step. It took 2.5 CPU-minutes a
+conversion and, at the second conversion's DONE edge, stopped with "Timestep too small"
+on the EN source's branch, so the last codes were never measured. The cause was not isolated;
+the step limit forced every event of the cosimulated logic onto a 0.1 ns grid. With a 1 ns
+step the simulator places its own breakpoints at the edges, the run completes, and one
+conversion costs about one CPU-minute. The trim bench showed the same step moving a measured
+MSB error by 0.006 LSB, well inside its 0.05 LSB measurement budget.
+
+## Trim session could not read the kit's models
+
+The trim bench first loaded its deck into libngspice from the project root, where no
+.spiceinit sets the HSPICE compatibility mode, and every transistor failed on an undefined
+model parameter (swx_nrds). The session now starts in the run folder, whose .spiceinit sets
+ngbehavior=hsa as the sign-off runs do.
+
+## A stuck C0 box fights the sampler
+
+A first planted case for the dead last bit tied the P array's C0 controls to VSS, so its
+box sat at VCM. During sampling that box and the sampler's gate then both drive the plate,
+which loads VINP through its 1 kOhm source and cuts the converter's gain to 0.88; the levels
+measurement refused the run on its gain check. The planted case now wires the C0 box to the
+N array's C0 controls, which open during sampling like every other box and then hold VCM.
