@@ -32,6 +32,18 @@ def corner():
     }
 
 
+def board_supplies():
+    """VDD, and VREF and VCM as the board gives them: 10 ohm of trace to 100 nF of decoupling."""
+    return ["* supplies, and the reference pins through the board",
+            "Vvdd vdd 0 {vdd}",
+            "Vvref vref_board 0 {vref}",
+            "Rvref vref_board vref 10",
+            "Cvref vref 0 100n",
+            "Vvcm vcm_board 0 {vcm}",
+            "Rvcm vcm_board vcm 10",
+            "Cvcm vcm 0 100n"]
+
+
 def cell_file(name):
     path = root() / "cells" / f"{name}.spice"
     if not path.is_file():

@@ -78,16 +78,8 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
              f".include {setup['netlist']}"]
     lines += [f".include {benchenv.cell_file(name)}" for name in CORE_CELLS]
     lines += logic_lines(variant)
+    lines += [""] + benchenv.board_supplies()
     lines += ["",
-              "* supplies, and the reference pins through the board",
-              "Vvdd vdd 0 {vdd}",
-              "Vvref vref_board 0 {vref}",
-              "Rvref vref_board vref 10",
-              "Cvref vref 0 100n",
-              "Vvcm vcm_board 0 {vcm}",
-              "Rvcm vcm_board vcm 10",
-              "Cvcm vcm 0 100n",
-              "",
               "* clock, reset and enable through 50 ohm",
               f"Vclk clk_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n "
               f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
