@@ -132,6 +132,7 @@ netlists, one ngspice thread a run.
 | convert | ss_cold (trim, 6 levels) | 6.5 min | |
 | convert | ff_hot (trim, 6 levels) | 4.8 min | |
 | power | tt (3 conversions, logic as 2669 transistors) | 7.2 min | tt |
+| power | ss_cold, ff_hot | 6.5, 6.9 min (runs/power_corners.md) | |
 
 A whole `.ci/run` in a clean clone took 20.7 min of wall time and 100 CPU-minutes on 8 cores
 (runs/signoff_2026-12-24).
