@@ -134,7 +134,7 @@ netlists, one ngspice thread a run.
 | power | tt (3 conversions, logic as 2669 transistors) | 7.2 min | tt |
 | power | ss_cold, ff_hot | 6.5, 6.9 min (runs/power_corners.md) | |
 
-A whole `.ci/run` in a clean clone took 20.7 min of wall time and 100 CPU-minutes on 8 cores
+A whole `.ci/run` in a clean clone took 20.7 and 22.1 min of wall time (100 and 108 CPU-minutes) on 8 cores
 (runs/signoff_2026-12-24).
 
 One whole-converter conversion with cosimulated logic costs about one CPU-minute at a 1 ns

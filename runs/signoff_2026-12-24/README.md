@@ -27,3 +27,8 @@ Convert bench, each corner: trim_p = trim_n = 0 (no mismatch in the converter's 
 offset 0 LSB, gain error 0 %, error 0 LSB. Power bench at tt: i_vdd 29.371 uA, i_vref
 1.711 uA, i_logic 23.812 uA (on VDD, counted in current_ua), i_vcm 0.526 uA (not counted),
 current_ua 54.894.
+
+The same `.ci/run`, in a clean clone of commit f763c44 (after that change to the pending list),
+ended SIGNOFF OPEN with exit 0: spec open on the model, logic-bench and flow rows only, the
+three planted faults caught with the same figures. Wall time 22.1 min, CPU time 108 min.
+Its table.md is identical to the one here.
