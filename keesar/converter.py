@@ -3,7 +3,7 @@
 import math
 
 from . import benchenv
-from .figures import BenchOutputError
+from .figures import BenchOutputError, read_figures
 from .levels import code_value
 from .spice import root
 from .trim import twos_complement_bits
@@ -65,7 +65,7 @@ def held_levels(values, at_edge=8):
 
 
 def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
-         stop=None, measures=()):
+         stop=None, measures=(), options=()):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
@@ -115,8 +115,9 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
         lines += ["", "* the macro", f"Xadc {pins} keesar_adc"]
     lines += ["",
               ".control",
-              "set num_threads=1",
-              f"tran 1n {stop or stop_ns(count):.3f}n"]
+              "set num_threads=1"]
+    lines += list(options)
+    lines += [f"tran 1n {stop or stop_ns(count):.3f}n"]
     lines += list(measures)
     for index in range(count):
         read = start_ns(index) + 14.5 * PERIOD_NS
@@ -153,7 +154,6 @@ def macro_parts(pins):
 
 def read_codes(output, count, vdd):
     """Codes of `count` conversions from the deck's measures, as (sign, mag, value)."""
-    from .figures import read_figures
     names = [f"done_{k}" for k in range(count)]
     names += [f"{node}_{k}" for k in range(count) for node in ["sign"] + [f"mag{b}" for b in range(9)]]
     figures = read_figures(output, names)

@@ -46,17 +46,7 @@ def check_log(text, where):
 
 def run_batch(deck_text, name, folder=None):
     """Run one deck with ngspice -b in the run folder and return its output."""
-    folder = Path(folder) if folder else run_folder()
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    check_log(result.stdout, str(deck))
-    return result.stdout
+    return start_batches([(name, deck_text)], folder)[name]
 
 
 def start_batches(jobs, folder=None):

@@ -91,10 +91,8 @@ class ArrayBench:
     def __init__(self, setup, folder):
         self.folder = folder
         (folder / "trim_array.sp").write_text(deck(setup))
+        # the session reads the run folder's .spiceinit: one thread, hsa, no model check
         self.session = Session(folder / "trim_session.log")
-        self.session.command("set num_threads=1")
-        self.session.command("set ngbehavior=hsa")
-        self.session.command("set ng_nomodcheck")
         self.session.command(f"source {folder / 'trim_array.sp'}")
 
     def measure(self, code_p, code_n, temp, vdd):
