@@ -32,3 +32,7 @@ The same `.ci/run`, in a clean clone of commit f763c44 (after that change to the
 ended SIGNOFF OPEN with exit 0: spec open on the model, logic-bench and flow rows only, the
 three planted faults caught with the same figures. Wall time 22.1 min, CPU time 108 min.
 Its table.md is identical to the one here.
+
+Run a third time in a clean clone of commit f82451f (the batch runner and deck options
+tidied, no change to any deck): SIGNOFF OPEN, exit 0, 22.1 min wall, 109 CPU-min, faults
+caught with the same figures, table.md identical.
