@@ -1,20 +1,29 @@
-# KEESAR: build the logic, convert at typical, and run the sign-off
+# KEESAR: build the logic and the drawn array, convert at typical, and run the sign-off
 PYTHON ?= python3
 
-.PHONY: all logic demo test pytest signoff switch-sweep clean
+.PHONY: all logic demo test pytest signoff signoff-array signoff-converter switch-sweep clean
 
-all: logic
+all: logic layout
 
 include mk/logic.mk
 include mk/switch.mk
+include mk/sweeps.mk
+include mk/layout.mk
+include mk/crossings.mk
 
-demo: logic
+demo: logic layout
 	signoff sim signoff/keesar.toml convert --corner tt
 
-pytest:
+pytest: extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+# both configurations, whole: the drawn array alone, then the converter on it
+signoff: signoff-array signoff-converter
+
+signoff-array: layout
+	signoff run signoff/keesar_cdac.toml
+
+signoff-converter: logic layout
 	signoff run signoff/keesar.toml
 
 test: pytest signoff

@@ -36,8 +36,7 @@ VSIG vsig vcm dc 0 ac 1
 RSRC vsig vin 1k
 VSAMP samp 0 {vdd}
 XSAMPLE vin tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ttop tx samp samp vcm vdd vss keesar_sampler
-XARRAY ttop vcm tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vcm vcm vcm vcm vcm vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm tx vcm vcm vss keesar_cdac
+XARRAY ttop tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vcm vcm vcm vcm tx vcm vss keesar_cdac
 
 * the held decision starts on one side
 .nodeset v(dec)=0 v(decb)={vdd}

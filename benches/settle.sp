@@ -20,8 +20,8 @@ Vup8 upp8 0 PWL(0 0 100n 0 100.2n {vdd})
 Vdn8 dnn8 0 PWL(0 0 100n 0 100.2n {vdd})
 
 * arrays
-Xarray topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ tbp3 tbp2 tbp1 tbp0 tbn3 tbn2 tbn1 tbn0 xp xn vcm 0 keesar_cdac
+Xarray_p topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 tbp3 tbp2 tbp1 tbp0 xp vcm 0 keesar_cdac
+Xarray_n topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 tbn3 tbn2 tbn1 tbn0 xn vcm 0 keesar_cdac
 
 * samplers, held off
 Xsample_p vinp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp xp samp sampe vcm vdd 0 keesar_sampler

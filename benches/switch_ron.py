@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Sweep the on-resistance of every sampling and switch-box gate at each corner and write runs/switch_ron.md."""
+"""Sweep the on-resistance of every sampling and switch-box gate at each corner and write runs/switch_ron.md.
+
+With the argument post it judges one run of the deck under signoff instead and prints its figures.
+"""
 
 import os
 import subprocess
@@ -79,11 +82,19 @@ def simulate(corner):
     table = folder / "switch_ron.txt"
     if run.returncode != 0 or not table.exists():
         raise RuntimeError(f"ngspice failed (exit {run.returncode}), see {folder / 'run.log'}")
-    names, *rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
-    data = {name: [float(row[i]) for row in rows] for i, name in enumerate(names)}
+    return read_table(table)
+
+
+def read_table(path):
+    """The deck's sweep, one column a vector; it must hold every point from 0 to 1.2 V."""
+    if not path.is_file():
+        raise RuntimeError(f"missing {path}")
+    names, *rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) != 121:
         raise RuntimeError(f"expected 121 sweep points, read {len(rows)}")
-    return data
+    if any(len(row) != len(names) for row in rows):
+        raise RuntimeError(f"{path} has rows of unequal length")
+    return {name: [float(row[i]) for row in rows] for i, name in enumerate(names)}
 
 
 def at(data, name, volts):
@@ -96,25 +107,24 @@ def worst(data, name):
     return data[name][index], data["v-sweep"][index]
 
 
-def judge(corner, data):
+def judge(data, vref, vcm):
+    """Each gate's tau against its budget, as (label, how, R_on, at, tau, budget, peak, where, kind)."""
     unit = data["unit_ff"][0] * 1e-15
     side = SIDE_UNITS * unit
-    vref = corner["params"]["vref"]
-    vcm = corner["params"]["vcm"]
     rows = []
 
     # sampling gates, worst point over the input range
     for bit in range(8, -1, -1):
         ohm, volts = worst(data, f"sample{bit}")
         tau = SOURCE_OHM * side + ohm * UNITS[bit] * unit
-        rows.append((f"sample C{bit}", "worst", ohm, volts, tau, SAMPLE_BUDGET_NS, ohm, volts))
+        rows.append((f"sample C{bit}", "worst", ohm, volts, tau, SAMPLE_BUDGET_NS, ohm, volts, "sample"))
 
     # resets at VCM
     for name, label, cap in [("top", "top-plate reset", side + TOP_WIRE_FF * 1e-15),
                              ("coupling", "coupling-node reset", X_UNITS * unit + X_WIRE_FF * 1e-15)]:
         ohm = at(data, name, vcm)
         peak, where = worst(data, name)
-        rows.append((label, "VCM", ohm, vcm, ohm * cap, SAMPLE_BUDGET_NS, peak, where))
+        rows.append((label, "VCM", ohm, vcm, ohm * cap, SAMPLE_BUDGET_NS, peak, where, f"{name}_reset"))
 
     # box gates at their own rail
     for k, bit in BOXES:
@@ -122,9 +132,25 @@ def judge(corner, data):
             ohm = at(data, f"{gate}{k}", rail)
             peak, where = worst(data, f"{gate}{k}")
             label = f"{gate.upper()} gate k={k} (C{bit})"
-            rows.append((label, "rail", ohm, rail, ohm * UNITS[bit] * unit, BOX_BUDGET_NS, peak, where))
-    return [(label, how, ohm, volts, tau * 1e9, budget, peak, where)
-            for label, how, ohm, volts, tau, budget, peak, where in rows]
+            rows.append((label, "rail", ohm, rail, ohm * UNITS[bit] * unit, BOX_BUDGET_NS, peak, where, f"{gate}_gate"))
+    return [(label, how, ohm, volts, tau * 1e9, budget, peak, where, kind)
+            for label, how, ohm, volts, tau, budget, peak, where, kind in rows]
+
+
+def figures(rows):
+    """The largest tau of each kind of gate, in ns, with the input where the sampling gates are worst."""
+    worst = {}
+    for label, how, ohm, volts, tau, budget, peak, where, kind in rows:
+        if kind not in worst or tau > worst[kind][0]:
+            worst[kind] = (tau, volts)
+    result = {f"{kind}_tau_ns": tau for kind, (tau, _) in worst.items()}
+    result["sample_worst_v"] = worst["sample"][1]
+    return result
+
+
+def figure_budget(figure):
+    """The budget in ns of a figure that figures() prints."""
+    return BOX_BUDGET_NS if figure.endswith("_gate_tau_ns") else SAMPLE_BUDGET_NS
 
 
 def report(results):
@@ -153,7 +179,7 @@ def report(results):
             continue
         lines.append("| gate | judged at | R_on (kOhm) | at (V) | tau (ns) | budget (ns) | result | highest R_on in sweep (kOhm, V) |")
         lines.append("|---|---|---|---|---|---|---|---|")
-        for label, how, ohm, volts, tau, budget, peak, where in rows:
+        for label, how, ohm, volts, tau, budget, peak, where, kind in rows:
             result = "pass" if tau < budget else "FAIL"
             failed |= result == "FAIL"
             lines.append(f"| {label} | {how} | {ohm / 1e3:.3g} | {volts:.2f} | {tau:.3g} | {budget:g} | {result} | {peak / 1e3:.3g} at {where:.2f} |")
@@ -163,12 +189,30 @@ def report(results):
     return failed
 
 
+def post():
+    """Figures of one run under signoff, from the table the deck left in the run's folder."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        rows = judge(read_table(folder / "switch_ron.txt"), vref, vcm)
+    except (RuntimeError, KeyError, ValueError, IndexError) as error:
+        print(f"switch_ron: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures(rows).items():
+        print(f"{name} = {value:.4g}")
+
+
 def main():
+    if sys.argv[1:] == ["post"]:
+        post()
+        return
     corners = tomllib.loads(LIMITS.read_text())["corner"]
     results = []
     for corner in corners:
         try:
-            rows = judge(corner, simulate(corner))
+            params = corner["params"]
+            rows = judge(simulate(corner), params["vref"], params["vcm"])
             results.append((corner["name"], rows, None))
         except (RuntimeError, KeyError, ValueError, IndexError) as error:
             results.append((corner["name"], [], str(error)))

@@ -62,9 +62,10 @@ the plan added the cases C1 and C2. The last column names where the answer can b
    * - R7
      - EN falling mid-conversion or a trim word changing while C8 is switched corrupts a code.
      - Minor
-     - EN low forces idle synchronously with DONE low; a conversion starts only after a whole
-       idle period; TRIMP and TRIMN are registered when SAMP rises.
-     - pending: logic bench (logic_bench, logic_reset rows)
+     - EN low clears the synchronised enable at once (R10), which forces idle with DONE low;
+       a conversion starts only after a whole idle period; TRIMP and TRIMN are registered
+       when SAMP rises.
+     - tests/test_sar_enable.py (Icarus); pending: logic bench (logic_bench, logic_reset rows)
    * - R8
      - The plan had no CPU budget.
      - Minor
@@ -126,15 +127,213 @@ over the corners in place of about 0.35 V, to reach a gain of 6 with the kit's s
        less a diode drop, falls to about 0.67 V and the gain to 5.0 to 5.3, below the floor
        of 6. The hot pair's gm/gds of 13 to 14 caps the gain near 6 at any drop.
      - Minor
-     - Open. A bias that holds the load drop independent of VDD (for example referred to
-       VREF) is the likely fix; the comparator noise and offset are to be carried at a gain
-       of 5 until then.
-     - pending: crossings
+     - No change needed. The comparator bench measures a gain of 6.09 at ff, 1.6 V, 85 C
+       (6.14 with res and cap high) with a load drop of 705 mV, so the estimate was low. The
+       lowest gain at any crossing is 5.73, at sf, 1.6 V, -20 C, where 0.5 LSB is decided in
+       1.22 ns with no wrong decision after full scale and the noise total is 0.087 LSB rms.
+       Noise and offset are carried at a gain of 5.6, and 6 stays a target.
+     - comparator bench (preamp_gain, decision_ns; row comparator_recovery) and noise bench
+       at the crossings, runs/crossings.md
    * - D2
      - At ss_cold the pair's common source sits at 1.45 to 1.53 V, leaving 74 to 150 mV for
        the tail; a mirror tail then loses 6 to 18 % of its current, and the output common
        mode drops to 0.39 to 0.44 V with a gain of 5.7 to 6.3.
      - Minor
-     - Open. The tail is L = 0.5 um and wide, ten times the bias diode; its current at
-       ss_cold is to be checked against its Vsd in the comparator bench.
-     - noise bench at ss_cold (comparator gain printed); pending: crossings
+     - No change needed. At ss_cold the tail has 148 mV across it at the decision point and
+       carries 0.867 of ten times the diode's current (0.936 at tt), with a gain of 6.19. The
+       least headroom at any crossing is 122 mV at sf, 1.6 V, -20 C (0.854 of the current,
+       gain 5.73). Everywhere 0.5 LSB is decided within 1.37 ns and no decision after full
+       scale is wrong.
+     - comparator bench at ss_cold (tail_vsd_mv, tail_ratio, preamp_gain; row
+       comparator_recovery) and at the crossings, runs/crossings.md
+
+Review of the first converter
+-----------------------------
+
+A fresh reviewer read the netlists and RTL of the first converter and ran short decks at five
+points of supply, process and temperature (overload recovery, noise, top-plate leakage, trim
+session, EN pulse). Overload recovery held at every point, top-plate leakage was at most
+80 pA (2 uV a clock), and the trim bench's |e_P + e_N| was shown to equal the real width of
+the converter's +-0.5 LSB bins. Three findings needed changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - EN low from 110 to 130 ns at tt, between two clock edges, turned the bias off while
+       the logic, which sampled EN on edges, carried on; the next strobe decided +-0.5 and
+       +-4 LSB the wrong way and DONE rose on a wrong code.
+     - Serious
+     - EN goes through a two-flop synchronizer that EN low clears without a clock. Its
+       output, BIASEN, enables keesar_bias and holds the sequencer cleared, so the
+       conversion is dropped with no DONE, the plates go to VCM and the code is held.
+       Cycle 0 comes at the fourth edge after EN returns, 281 ns of bias before the sample
+       against the 106 to 213 ns VBP needs.
+     - tests/test_sar_enable.py (Icarus: a 20 ns pulse mid-conversion, EN low for five
+       clocks, RST_N mid-conversion, pulses of 1, 20 and 200 ns at 22 places);
+       ``make en-pulse`` at tt, recorded in runs/en_pulse.md
+   * - R11
+     - The mismatch rows never exercise the trim: the combined models draw the MIM at
+       0.47 %um, the kit's per-device figure is 2.8 %um, and at 0.47 the codes stay at 0 or
+       +-1.
+     - Minor
+     - CI keeps the combined models. ``make mismatch-sweep`` runs the trim bench's 20 seeds
+       at the three corners with the MIM alone raised to 2.8 %um and records trimmed and
+       untrimmed DNL and the codes used. Every mismatch figure in the README names its
+       coefficient.
+     - runs/mismatch_sweep.md
+   * - R12
+     - The power bench read VREF's current at the board source behind 10 ohm and 100 nF,
+       which had supplied only about 84 % of the pin's charge (1.71 uA for about 2.0 uA).
+     - Minor
+     - Zero-volt sources between the decoupled nodes and the VREF and VCM pins; the current
+       is averaged over whole conversions.
+     - current row (power bench, i_vref_ua)
+
+Review of one array a cell
+--------------------------
+
+keesar_cdac became one array (C8 to C0 as 256 units, the trim's four capacitors behind their
+coupling capacitor, a dummy ring at VCM), instantiated twice in keesar_core and signed off on
+its own in signoff/keesar_cdac.toml. A reviewer given only the KEESAR specification, the plan
+and the kit's models worked the cases below before the drawing started, by hand and with short
+ngspice 45 decks on the combined models (two whole arrays over 20 seeds at 0.47 and 2.8 %um,
+with a 4.62 fF B8 to TOP strap and with the units merged by m; the trim step against X's
+load; a substrate node reached only through capacitors). Those decks were run outside the
+repository and are not kept in it. The reviewer did not run Magic, netgen or signoff, so the
+answers below that rest on signoff's behaviour were settled here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - Do the two instances and all units draw their own mismatch? The model draws in each
+       cap_mim_m3_1 instance; over 20 seeds e_P and e_N correlated by +0.035.
+     - None
+     - Holds: each unit of each instance draws on its own.
+     - trim bench (trim_p and trim_n differ over the seeds)
+   * - A2
+     - The draws repeat only with ``.option seed``; any re-extraction that reorders the
+       devices redraws every seed, so the 20-seed figures move between layout revisions.
+     - Minor
+     - signoff writes ``.option seed=N`` in every header. Figures are compared within one
+       layout revision only.
+     - the sign-off run's headers
+   * - A3
+     - If the extraction wrote a bit as one device with m = N, the bit would draw once and
+       sigma of the MSB error would grow ninefold (3 sigma 0.66 to 1.08 LSB); LVS merges
+       parallel MIMs and cannot see it.
+     - Minor
+     - The extraction keeps one device per drawn unit; a test counts them against the
+       drawing and the schematic and refuses m= and mult=.
+     - tests/test_layout.py
+   * - A4
+     - The major-carry DNL is e_P + e_N; at 0.47 %um the sum's 3 sigma is 0.15 LSB, and each
+       side's trim leaves at most 1/16 LSB.
+     - None
+     - Holds. The production trim now picks both codes together, so the sum's residue is
+       the smallest reachable.
+     - dnl_major_trimmed, dnl_major_untrimmed; tests/test_trim.py
+   * - A5
+     - A figure of 3 standard deviations alone cannot see a systematic error: a 4.62 fF
+       strap moved the mean from +0.01 to +0.51 LSB and left 3 sigma at 0.12 LSB.
+     - None here
+     - signoff's 3sigma statistic is taken about the mean: it judges mean - 3 sigma and
+       mean + 3 sigma against the limits and prints both, so a shifted mean is seen.
+     - array_msb_error_3sigma with planted fault F3
+   * - A6
+     - At 0.47 %um the random part is about 0.12 LSB, so the locked row lets through a
+       systematic error of up to 0.75 LSB (about 7 fF on C8), while the plan's budget
+       (0.68 LSB of random error at 2.8 %um inside the 0.875 LSB reach) leaves 0.19 LSB
+       for it.
+     - Serious
+     - A row of our own, array_msb_error_nominal, holds the drawn array's MSB error with no
+       mismatch within +-0.19 LSB at every corner. F3 stays a slip of the size the locked
+       row catches.
+     - array_msb_error_nominal (signoff/keesar_cdac.toml)
+   * - A7
+     - At 2.8 %um the hand figure of 3 sigma is 0.62 to 0.67 LSB, and 20 seeds scatter it
+       up to about 0.82 LSB; no row runs this case.
+     - Minor
+     - ``make mismatch-sweep`` runs the trim bench's 20 seeds at 2.8 %um at three corners;
+       ``make array-mismatch-sweep`` runs the array bench over 200 seeds at 2.8 %um.
+     - runs/mismatch_sweep.md, runs/array_mismatch.md
+   * - A8
+     - The trim step Cc / (15 Cu + Cc + Cx) falls with X's parasitic: the positive reach
+       of seven steps drops below 0.875 LSB at 0.5 unit on X at tt and at any load with the
+       capacitors high.
+     - Minor
+     - The coupling capacitor is sized against X's extracted load, for a step a few
+       percent over 1/8 LSB at tt.
+     - the array's extraction; the trim bench's codes at three corners
+   * - A9
+     - The top plate's parasitic scales input and DAC alike, so it moves neither gain nor
+       DNL, provided TOP is the MIM's top plate (on m3 it would be 4.8 % of C_total).
+     - None
+     - TOP is the capm plate of every unit, reached through mimcc on m4.
+     - netgen LVS of keesar_cdac (device terminals)
+   * - A10
+     - The routes between the two arrays, to the comparator and to the switch boxes lie in
+       no extracted netlist; a 1 fF TOP to B8 coupling there would move e by 0.11 LSB
+       unseen.
+     - Minor
+     - Only the array is drawn. Until the core is, keesar_core carries estimated loads for
+       those routes (15 fF from each top plate to VCM, equal on both sides; 3 to 10 fF on
+       each plate, trim and X net), and no coupling between them is modelled.
+     - convert, steps, trims and power benches (keesar_core); the couplings stay unchecked
+       until the core is drawn
+   * - A11
+     - A common centroid inside each array cancels a linear gradient in e_P and e_N
+       separately; no centroid across both arrays is needed. The kit has no gradient model.
+     - None
+     - Holds, with C1 and C0 point-symmetric about the array's centre.
+     - the placement in scripts/keesar_cdac.tcl (not simulated)
+   * - A12
+     - With the shield and dummies at VCM, VSS has no geometry; the substrate capacitance
+       lands on a node of its own and ngspice recovers from the singular matrix without an
+       error.
+     - Minor
+     - A substrate tap ring labelled VSS surrounds the array, so VSS is a real net for LVS
+       and the substrate capacitance lands on it.
+     - netgen LVS of keesar_cdac
+   * - A13
+     - Dummies pass LVS only if the schematic lists the same ones with both plates at VCM.
+     - None
+     - cells/gen_cdac.py writes the dummies the drawing has.
+     - netgen LVS of keesar_cdac
+   * - A14
+     - A systematic error is the same on both instances, so it doubles in e_P + e_N before
+       trim.
+     - None
+     - The untrimmed row is a stretch row; the nominal row of A6 bounds the systematic part.
+     - dnl_major_untrimmed, array_msb_error_nominal
+   * - A15
+     - The capacitor corner does not move e but moves C_total by +22 and -19 % and the trim
+       step; the kit's stock mismatch sections carry nominal capacitors.
+     - None here
+     - signoff composes each corner's header from the kit's parameter files (ss_cold with
+       cap high, ff_hot with cap low), so the corners carry their capacitors.
+     - the sign-off run's headers; settle at ss_cold
+   * - A16
+     - The plan's hand figures (0.04 LSB a side at 0.47 %um, 0.22 LSB at 2.8 %um, 2.37 pF a
+       side) agree with the model.
+     - None
+     - Holds.
+     - array bench
+   * - A17
+     - CPU: two whole arrays simulate in seconds; the MIM model adds no nodes.
+     - None
+     - Holds.
+     - the CPU table in the README

@@ -33,15 +33,20 @@ def corner():
 
 
 def board_supplies():
-    """VDD, and VREF and VCM as the board gives them: 10 ohm of trace to 100 nF of decoupling."""
+    """VDD, and VREF and VCM as the board gives them: 10 ohm of trace to 100 nF of decoupling.
+
+    Vvref_pin and Vvcm_pin read the current at the macro's pins, after the decoupling.
+    """
     return ["* supplies, and the reference pins through the board",
             "Vvdd vdd 0 {vdd}",
             "Vvref vref_board 0 {vref}",
-            "Rvref vref_board vref 10",
-            "Cvref vref 0 100n",
+            "Rvref vref_board vref_decoupled 10",
+            "Cvref vref_decoupled 0 100n",
+            "Vvref_pin vref_decoupled vref 0",
             "Vvcm vcm_board 0 {vcm}",
-            "Rvcm vcm_board vcm 10",
-            "Cvcm vcm 0 100n"]
+            "Rvcm vcm_board vcm_decoupled 10",
+            "Cvcm vcm_decoupled 0 100n",
+            "Vvcm_pin vcm_decoupled vcm 0"]
 
 
 def cell_file(name):

@@ -5,14 +5,14 @@ import math
 from . import benchenv
 from .figures import BenchOutputError, read_figures
 from .levels import code_value
-from .spice import root
+from .spice import root, start_batches
 from .trim import twos_complement_bits
 
 PERIOD_NS = 62.5
 CYCLES = 16
 CLOCK_DELAY_NS = 10.0
 RESET_RELEASE_NS = 40.0
-# RST_N leaves the counter idle; it counts 14, 15 and starts cycle 0 at the fourth edge
+# after RST_N the enable returns at the second edge, and cycle 0 comes at the fourth
 FIRST_START_EDGE = 4
 EDGE_NS = 0.2
 INPUT_EDGE_NS = 1.0
@@ -24,10 +24,6 @@ CORE_CELLS = ["keesar_comparator", "keesar_plates", "keesar_core", "keesar_adc"]
 def start_ns(index):
     """Time of the rising edge that opens conversion `index` (SAMP rises)."""
     return CLOCK_DELAY_NS + (FIRST_START_EDGE + CYCLES * index) * PERIOD_NS
-
-
-def stop_ns(count):
-    return start_ns(count - 1) + 15 * PERIOD_NS
 
 
 def logic_lines(variant):
@@ -55,24 +51,38 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")"
 
 
-def held_levels(values, at_edge=8):
-    """PWL points holding values[k] through conversion k; changes mid-conversion."""
+def held_levels(values, at_edge=8, changes=None):
+    """PWL points holding values[k] through conversion k; changes mid-conversion.
+
+    changes[k - 1] is when values[k] takes over, by default at_edge clocks into
+    conversion k - 1.
+    """
+    if changes is None:
+        changes = [start_ns(index - 1) + at_edge * PERIOD_NS for index in range(1, len(values))]
     points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        change = start_ns(index - 1) + at_edge * PERIOD_NS
+    for index, change in enumerate(changes, start=1):
         points += [(change, values[index - 1]), (change + INPUT_EDGE_NS, values[index])]
     return points
 
 
 def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
-         stop=None, measures=(), options=()):
+         stop=None, measures=(), options=(), enable=None, starts=None):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
-    are pins and change between conversions.
+    are pins and change between conversions. EN is held high unless `enable`
+    gives its PWL points (ns, level); `starts` then gives the time each
+    conversion opens, which is start_ns(k) when EN stays high.
     """
     count = len(conversions)
     vcm = setup["vcm"]
+    starts = list(starts) if starts else [start_ns(index) for index in range(count)]
+    if len(starts) != count:
+        raise benchenv.BenchSetupError("one start time is needed for each conversion")
+    # the input moves at cycle 8 of the conversion before, the trim words two clocks before SAMP rises
+    input_changes = [start + 8 * PERIOD_NS for start in starts[:-1]]
+    trim_changes = [start - 2 * PERIOD_NS for start in starts[1:]]
+    en_source = f"Ven en_src 0 {pwl(enable)}" if enable else "Ven en_src 0 {vdd}"
     lines = [f"* KEESAR {title} bench",
              f".include {setup['header']}",
              f".include {setup['netlist']}"]
@@ -86,14 +96,14 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
               "Rclk clk_src clk 50",
               f"Vrst rst_src 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
               "Rrst rst_src rst_n 50",
-              "Ven en_src 0 {vdd}",
+              en_source,
               "Ren en_src en 50",
               ""]
 
     lines.append("* input, differential about VCM, through 1 kOhm a pin")
     for pin, sign in (("inp", 1), ("inn", -1)):
         values = [f"{vcm + sign * x * LSB_V / 2:.7f}" for x, _, _ in conversions]
-        lines += [f"Vvin_{pin} vin_{pin}_src 0 {pwl(held_levels(values))}",
+        lines += [f"Vvin_{pin} vin_{pin}_src 0 {pwl(held_levels(values, changes=input_changes))}",
                   f"Rvin_{pin} vin_{pin}_src v{pin} 1k"]
 
     lines.append("")
@@ -102,7 +112,7 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
         bits = [twos_complement_bits(conv[column]) for conv in conversions]
         for position, bit in enumerate((3, 2, 1, 0)):
             values = ["{vdd}" if b[position] else "0" for b in bits]
-            lines += [f"Vtrim{side}{bit} trim{side}{bit}_src 0 {pwl(held_levels(values, at_edge=14))}",
+            lines += [f"Vtrim{side}{bit} trim{side}{bit}_src 0 {pwl(held_levels(values, changes=trim_changes))}",
                       f"Rtrim{side}{bit} trim{side}{bit}_src trim{side}{bit} 50"]
 
     trims = " ".join(f"trim{side}{bit}" for side in "pn" for bit in (3, 2, 1, 0))
@@ -117,11 +127,11 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
               ".control",
               "set num_threads=1"]
     lines += list(options)
-    lines += [f"tran 1n {stop or stop_ns(count):.3f}n"]
+    lines += [f"tran 1n {stop or starts[-1] + 15 * PERIOD_NS:.3f}n"]
     lines += list(measures)
-    for index in range(count):
-        read = start_ns(index) + 14.5 * PERIOD_NS
-        lines.append(f"meas tran done_{index} max v(done) from={start_ns(index) + 12.5 * PERIOD_NS:.3f}n "
+    for index, start in enumerate(starts):
+        read = start + 14.5 * PERIOD_NS
+        lines.append(f"meas tran done_{index} max v(done) from={start + 12.5 * PERIOD_NS:.3f}n "
                      f"to={read:.3f}n")
         for node in ["sign"] + [f"mag{bit}" for bit in range(9)]:
             lines.append(f"meas tran {node}_{index} find v({node}) at={read:.3f}n")
@@ -152,6 +162,14 @@ def macro_parts(pins):
     return lines
 
 
+def convert(setup, jobs, folder):
+    """Run each job's conversions as a deck of its own, side by side; codes by job name."""
+    outputs = start_batches([(name, deck(setup, conversions, title=name))
+                             for name, conversions in jobs.items()], folder)
+    return {name: read_codes(outputs[name], len(conversions), setup["vdd"])
+            for name, conversions in jobs.items()}
+
+
 def read_codes(output, count, vdd):
     """Codes of `count` conversions from the deck's measures, as (sign, mag, value)."""
     names = [f"done_{k}" for k in range(count)]
@@ -162,15 +180,20 @@ def read_codes(output, count, vdd):
     for index in range(count):
         if figures[f"done_{index}"] < vdd / 2:
             raise BenchOutputError(f"conversion {index}: DONE never rose")
-        bits = {}
-        for node in ["sign"] + [f"mag{b}" for b in range(9)]:
-            level = figures[f"{node}_{index}"] / vdd
-            if 0.2 < level < 0.8:
-                raise BenchOutputError(f"conversion {index}: {node} sits at {level:.2f} of VDD")
-            bits[node] = 1 if level > 0.5 else 0
-        mag = sum(bits[f"mag{b}"] << b for b in range(9))
-        codes.append((bits["sign"], mag, code_value(bits["sign"], mag)))
+        codes.append(code_at(figures, index, vdd))
     return codes
+
+
+def code_at(figures, index, vdd):
+    """Conversion `index`'s (sign, mag, value) from the levels read at its read edge."""
+    bits = {}
+    for node in ["sign"] + [f"mag{b}" for b in range(9)]:
+        level = figures[f"{node}_{index}"] / vdd
+        if 0.2 < level < 0.8:
+            raise BenchOutputError(f"conversion {index}: {node} sits at {level:.2f} of VDD")
+        bits[node] = 1 if level > 0.5 else 0
+    mag = sum(bits[f"mag{b}"] << b for b in range(9))
+    return bits["sign"], mag, code_value(bits["sign"], mag)
 
 
 def ideal(x):

@@ -28,8 +28,8 @@ def main():
     end = converter.start_ns(CONVERSIONS - 1) + converter.CYCLES * converter.PERIOD_NS
     measures = [
         f"meas tran i_vdd_avg avg i(Vvdd) from={begin:.3f}n to={end:.3f}n",
-        f"meas tran i_vref_avg avg i(Vvref) from={begin:.3f}n to={end:.3f}n",
-        f"meas tran i_vcm_avg avg i(Vvcm) from={begin:.3f}n to={end:.3f}n",
+        f"meas tran i_vref_avg avg i(Vvref_pin) from={begin:.3f}n to={end:.3f}n",
+        f"meas tran i_vcm_avg avg i(Vvcm_pin) from={begin:.3f}n to={end:.3f}n",
         f"meas tran i_logic_avg avg i(Vvdd_logic) from={begin:.3f}n to={end:.3f}n",
     ]
     text = converter.deck(setup, [(x, 0, 0) for x in inputs], variant="transistors",
@@ -39,10 +39,11 @@ def main():
     output = run_batch(text, "power", folder)
 
     figures = read_figures(output, ["i_vdd_avg", "i_vref_avg", "i_vcm_avg", "i_logic_avg"])
-    # a source delivering current reads negative in ngspice
+    # A source delivering current reads negative in ngspice. The pin ammeters carry the
+    # current from the decoupled node into the macro, so they read positive.
     i_vdd = -figures["i_vdd_avg"] * 1e6
-    i_vref = -figures["i_vref_avg"] * 1e6
-    i_vcm = -figures["i_vcm_avg"] * 1e6
+    i_vref = figures["i_vref_avg"] * 1e6
+    i_vcm = figures["i_vcm_avg"] * 1e6
     i_logic = -figures["i_logic_avg"] * 1e6
     print(f"i_vdd_ua = {i_vdd:.3f}")
     print(f"i_vref_ua = {i_vref:.3f}")

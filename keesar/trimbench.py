@@ -69,16 +69,10 @@ def deck(setup):
         # bit 3 carries -8 in two's complement, so it moves against C8
         ups_t = " ".join(f"t{side}{bit}" if bit != 3 else "low" for bit in range(3, -1, -1))
         downs_t = " ".join(f"t{side}{bit}" if bit == 3 else "low" for bit in range(3, -1, -1))
-        lines += [f"Xtrim_{side} {trims} {ups_t} {downs_t} vref vcm vdd 0 keesar_trim", ""]
+        lines += [f"Xtrim_{side} {trims} {ups_t} {downs_t} vref vcm vdd 0 keesar_trim",
+                  f"Xarray_{side} top{side} {bottoms} {trims} x{side} vcm 0 keesar_cdac", ""]
 
-    bottoms_p = " ".join(f"bp{bit}" for bit in range(8, -1, -1))
-    bottoms_n = " ".join(f"bn{bit}" for bit in range(8, -1, -1))
-    trims_p = " ".join(f"tbp{bit}" for bit in range(3, -1, -1))
-    trims_n = " ".join(f"tbn{bit}" for bit in range(3, -1, -1))
-    lines += ["* arrays",
-              f"Xarray topp topn {bottoms_p} {bottoms_n} {trims_p} {trims_n} xp xn vcm 0 keesar_cdac",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 MEASURES = {"before_unit": UNIT_STEP - 5, "after_unit": UNIT_BACK - 5,

@@ -6,7 +6,7 @@
 
 module keesar_sar_cosim (
     input  logic [11:0] digital_in,
-    output logic [20:0] sequence_p,
+    output logic [21:0] sequence_p,
     output logic [17:0] plates_n,
     output logic [15:0] trims,
     output logic [10:0] code
@@ -19,6 +19,7 @@ module keesar_sar_cosim (
         .TRIMP (digital_in[8:5]),
         .TRIMN (digital_in[4:1]),
         .DEC   (digital_in[0]),
+        .BIASEN(sequence_p[21]),
         .SAMP  (sequence_p[20]),
         .SAMPE (sequence_p[19]),
         .STROBE(sequence_p[18]),

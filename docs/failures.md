@@ -47,7 +47,7 @@ shim advances the Verilog by whole units of SPICE time, so the logic never left 
 every control stayed low. With `timescale 1ns / 1ps` added, the next failure was a single
 66-bit output vector, which ended ngspice without a message after the operating point. The
 Icarus shim carries at most 32 bits a port. The wrapper now has one 12-bit input and four
-output vectors of 21, 18, 16 and 11 bits, which Icarus keeps in declaration order.
+output vectors of at most 32 bits (22, 18, 16 and 11 today), which Icarus keeps in declaration order.
 
 ## Whole-converter transient stopped with a timestep too small
 
@@ -73,3 +73,39 @@ box sat at VCM. During sampling that box and the sampler's gate then both drive 
 which loads VINP through its 1 kOhm source and cuts the converter's gain to 0.88; the levels
 measurement refused the run on its gain check. The planted case now wires the C0 box to the
 N array's C0 controls, which open during sampling like every other box and then hold VCM.
+
+## A short EN-low pulse gave a wrong code with DONE high
+
+EN went straight to keesar_bias, while the SAR logic sampled EN only on clock edges. With EN
+low from 110 to 130 ns at tt, between the edges at 100 and 162.5 ns, the bias pulled VBP to
+VDD and needed 140 to 170 ns to recover. The logic never saw the pulse, so the strobe at
+193.75 ns decided +-0.5 and +-4 LSB the wrong way and DONE rose on a wrong code. An EN edge
+inside a flip-flop's setup window could also leave DONE and MAG disagreeing. EN now enters the
+logic through a two-flop synchronizer that EN low clears without a clock. Its output, BIASEN,
+enables the bias and holds the sequencer cleared, so a pulse of any length drops the
+conversion under way with no DONE, and the bias and the logic always agree. After EN returns,
+BIASEN rises at the second clock edge and cycle 0 comes at the fourth, which leaves VBP 281 ns
+before the sample is taken against the 106 to 213 ns it needs over the three corners.
+
+## VREF current read at the board source
+
+The power bench took VREF's current from the board's source, behind 10 ohm and 100 nF (a
+1 us time constant). Over the measured window the source had supplied only about 84 % of the
+charge the pin drew, so the bench read 1.71 uA for about 2.0 uA. A zero-volt source now sits
+between the decoupled node and each reference pin, and the bench averages its current over
+whole conversions (1.93 uA at tt with the schematic array).
+
+## Bottom-plate tracks coupled to the top plate
+
+The first drawing of keesar_cdac ran the bottom-plate tracks on metal2 over a metal1 shield.
+Where they crossed the gaps between unit rows they lay open to the metal4 top-plate straps
+and picked up about 7 aF from TOP at each crossing. Summed over the lower bits this gave the
+array a nominal MSB error of -0.39 LSB with no mismatch, beyond the 0.19 LSB that the budget
+leaves for the drawing's own error. The tracks now run on metal1 under a metal2 shield tied to
+VCM, and the nominal error is -0.011 to -0.016 LSB over the three corners.
+
+## Stacked shield holes broke a metal2 rule
+
+Magic's full rules flagged met2.3a where two holes in the metal2 shield, one for each trim
+unit's via, stacked exactly one pitch apart. Each trim unit now takes a track offset
+different from the unit below it.
