@@ -220,9 +220,8 @@ time on a loaded 8-core machine and a little above its CPU time.
 | array (keesar_cdac.toml) | each, and 20 samples at tt | under 0.1 s a run | 3 corners and 20 samples, again for fault F3 |
 
 The array's drawing, extraction and checks cost seconds: Magic draws it in 0.3 s, `signoff extract` takes 0.9 s, and
-signoff's drc took 3.9 s, lvs 0.8 s and pex 0.8 s. A whole `.ci/run` in a clean clone took
-17.9 min of wall time and 93 CPU-minutes on 8 cores (20.1 min and 106 CPU-minutes when run
-again at commit 98726b6), inside the budget of 180 CPU-minutes
+signoff's drc took 3.9 s, lvs 0.8 s and pex 0.8 s. A whole `.ci/run` in a clean clone (commit d6796d4) took
+20.3 min of wall time and 103 CPU-minutes on 8 cores, inside the budget of 180 CPU-minutes
 that a 2-core machine needs to finish within 120 minutes.
 
 One whole-converter conversion with cosimulated logic costs about one CPU-minute at a 1 ns
