@@ -12,8 +12,7 @@ import sys
 from . import benchenv, converter
 from .levels import consecutive_failures, trim_direction_failures
 from .spice import run_folder
-from .trimbench import FIND_TEMP, FIND_VDD, ArrayBench
-from .trim import production_trim
+from .trimbench import ArrayBench
 
 STEPS_UP = [0.5, 1.5, 2.5, 3.5]
 STEPS_DOWN = [-3.5, -2.5, -1.5, -0.5]
@@ -21,8 +20,7 @@ TRIM_LEVEL = 10.5
 
 
 def steps(setup, folder):
-    array = ArrayBench(setup, folder)
-    code_p, code_n, _, _ = production_trim(lambda p, n: array.measure(p, n, FIND_TEMP, FIND_VDD))
+    code_p, code_n, _, _ = ArrayBench(setup, folder).trim()
     print(f"trim_p = {code_p}")
     print(f"trim_n = {code_n}")
 

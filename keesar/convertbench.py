@@ -5,8 +5,7 @@ import sys
 from . import benchenv, converter
 from .levels import endpoint_fit
 from .spice import run_folder
-from .trimbench import FIND_TEMP, FIND_VDD, ArrayBench
-from .trim import production_trim
+from .trimbench import ArrayBench
 
 LEVELS = [-479.5, -288.5, -94.5, 94.5, 288.5, 479.5]
 # the six levels in two decks run side by side
@@ -17,8 +16,7 @@ def main():
     setup = benchenv.corner()
     folder = run_folder()
 
-    array = ArrayBench(setup, folder)
-    code_p, code_n, _, _ = production_trim(lambda p, n: array.measure(p, n, FIND_TEMP, FIND_VDD))
+    code_p, code_n, _, _ = ArrayBench(setup, folder).trim()
 
     jobs = {name: [(x, code_p, code_n) for x in levels] for name, levels in DECKS.items()}
     results = converter.convert(setup, jobs, folder)

@@ -51,14 +51,19 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")"
 
 
-def held_levels(values, at_edge=8, changes=None):
-    """PWL points holding values[k] through conversion k; changes mid-conversion.
+def change_times(starts):
+    """When the input and the trim words take conversion k's values, for k = 1, 2, ...
 
-    changes[k - 1] is when values[k] takes over, by default at_edge clocks into
-    conversion k - 1.
+    The input moves at cycle 8 of the conversion before, after its sample; the trim words
+    two clocks before SAMP rises. `starts` gives the time each conversion opens.
     """
-    if changes is None:
-        changes = [start_ns(index - 1) + at_edge * PERIOD_NS for index in range(1, len(values))]
+    inputs = [start + 8 * PERIOD_NS for start in starts[:-1]]
+    trims = [start - 2 * PERIOD_NS for start in starts[1:]]
+    return inputs, trims
+
+
+def held_levels(values, changes):
+    """PWL points holding values[k] through conversion k; values[k] takes over at changes[k - 1]."""
     points = [(0.0, values[0])]
     for index, change in enumerate(changes, start=1):
         points += [(change, values[index - 1]), (change + INPUT_EDGE_NS, values[index])]
@@ -79,9 +84,7 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
     starts = list(starts) if starts else [start_ns(index) for index in range(count)]
     if len(starts) != count:
         raise benchenv.BenchSetupError("one start time is needed for each conversion")
-    # the input moves at cycle 8 of the conversion before, the trim words two clocks before SAMP rises
-    input_changes = [start + 8 * PERIOD_NS for start in starts[:-1]]
-    trim_changes = [start - 2 * PERIOD_NS for start in starts[1:]]
+    input_changes, trim_changes = change_times(starts)
     en_source = f"Ven en_src 0 {pwl(enable)}" if enable else "Ven en_src 0 {vdd}"
     lines = [f"* KEESAR {title} bench",
              f".include {setup['header']}",

@@ -12,8 +12,7 @@ from pathlib import Path
 from . import benchenv, converter
 from .figures import BenchOutputError, read_figures
 from .spice import root, run_batch, run_folder
-from .trim import production_trim
-from .trimbench import FIND_TEMP, FIND_VDD, ArrayBench
+from .trimbench import ArrayBench
 
 PERIOD = converter.PERIOD_NS
 # 15 ns into cycle 6 of the first conversion, between the edges at 635 and 697.5 ns
@@ -94,8 +93,7 @@ def decode(figures, index, vdd):
 
 
 def simulate(setup, folder):
-    array = ArrayBench(setup, folder)
-    code_p, code_n, _, _ = production_trim(lambda p, n: array.measure(p, n, FIND_TEMP, FIND_VDD))
+    code_p, code_n, _, _ = ArrayBench(setup, folder).trim()
 
     enable, starts = schedule()
     conversions = [(x, code_p, code_n) for x in [DROPPED_LEVEL] + LEVELS]

@@ -113,13 +113,16 @@ class ArrayBench:
             errors.append((at["after_msb"] - at["before_msb"]) / unit)
         return tuple(errors)
 
+    def trim(self):
+        """Production trim on this bench, measured at FIND_TEMP and FIND_VDD: (code_p, code_n, first, second)."""
+        return production_trim(lambda p, n: self.measure(p, n, FIND_TEMP, FIND_VDD))
+
 
 def main():
     setup = benchenv.corner()
     bench = ArrayBench(setup, run_folder())
 
-    code_p, code_n, first, second = production_trim(
-        lambda p, n: bench.measure(p, n, FIND_TEMP, FIND_VDD))
+    code_p, code_n, first, second = bench.trim()
     raw = bench.measure(0, 0, setup["temp"], setup["vdd"])
     trimmed = bench.measure(code_p, code_n, setup["temp"], setup["vdd"])
 

@@ -53,9 +53,3 @@ logic-cell: $(LOGIC_SCRIPT)
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)
-
-# EN-low pulse on the whole converter at tt, recorded in runs/en_pulse.md
-.PHONY: en-pulse
-
-en-pulse: logic layout
-	signoff sim sweeps/en_pulse.toml en_pulse --corner tt -j 1 --out build/en_pulse

@@ -6,3 +6,9 @@ mismatch-sweep:
 .PHONY: array-mismatch-sweep
 array-mismatch-sweep:
 	python3 scripts/array_mismatch.py
+
+# EN-low pulse on the whole converter at tt, recorded in runs/en_pulse.md
+.PHONY: en-pulse
+
+en-pulse: logic layout
+	signoff sim sweeps/en_pulse.toml en_pulse --corner tt -j 1 --out build/en_pulse

@@ -13,6 +13,8 @@ set columns 16
 set binary_rows 16
 set rows 18
 set coupling_length 4.6  ;# capm of the coupling capacitor, sized in cells/gen_cdac.py
+# the gap between columns 7 and 8: the coupling capacitor, its stubs and X's via to metal5
+set centre_x [expr {7.5 * $pitch}]
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -174,7 +176,7 @@ foreach key [array names slot] {
 
 # coupling capacitor
 # One MIM of its own length across two slots of the lower trim row: capm on X, plate on TOP.
-set x [expr {7.5 * $pitch}]
+set x $centre_x
 set y [slot_y 16]
 set half [expr {$coupling_length / 2}]
 rect m3 [expr {$x - $half - 0.2}] [expr {$y - 1.44}] [expr {$x + $half + 0.2}] [expr {$y + 1.2}]
@@ -195,7 +197,7 @@ for {set row 0} {$row < $binary_rows} {incr row} {
 }
 set top_row [slot_y [expr {$binary_rows - 1}]]
 rect m4 $spine_left -0.2 $spine_right $north_edge
-set x [expr {7.5 * $pitch}]
+set x $centre_x
 set y [slot_y 16]
 rect m4 [expr {$x - 0.2}] $top_row [expr {$x + 0.2}] [expr {$y - 1.075}]
 rect via3 [expr {$x - 0.16}] [expr {$y - 1.4}] [expr {$x + 0.16}] [expr {$y - 1.08}]
@@ -211,7 +213,7 @@ foreach column {4 10} {
     set x [slot_x $column]
     rect m4 [expr {$x - 0.2}] [slot_y 16] [expr {$x + 0.2}] [slot_y 17]
 }
-set x [expr {7.5 * $pitch}]
+set x $centre_x
 set y [slot_y 17]
 rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 
@@ -256,7 +258,7 @@ foreach key [array names top_unit] {
 }
 
 # X to metal5
-set x [expr {7.5 * $pitch}]
+set x $centre_x
 rect m5 [expr {$x - 0.8}] [expr {[slot_y 17] - 0.8}] [expr {$x + 0.8}] $north_edge
 rect via4 [expr {$x - 0.59}] [expr {[slot_y 17] - 0.59}] [expr {$x + 0.59}] [expr {[slot_y 17] + 0.59}]
 
@@ -288,7 +290,7 @@ foreach net {TB3 TB2 TB1 TB0} {
     label_port $net metal2 $index $bus_left [expr {$bus($net) - 0.2}] [expr {$bus_left + 0.4}] [expr {$bus($net) + 0.2}]
     incr index
 }
-set x [expr {7.5 * $pitch}]
+set x $centre_x
 label_port X metal5 15 [expr {$x - 0.8}] [expr {$north_edge - 1.6}] [expr {$x + 0.8}] $north_edge
 label_port VCM metal2 16 $shield_left 20 [expr {$shield_left + 0.4}] 21
 label_port VSS metal1 17 [expr {$tap_left - 0.96}] 20 [expr {$tap_left - 0.5}] 21

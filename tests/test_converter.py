@@ -49,7 +49,8 @@ def test_schedule():
 
 
 def test_input_changes_between_samples():
-    points = converter.held_levels(["a", "b", "c"])
+    input_changes, _ = converter.change_times([converter.start_ns(k) for k in range(3)])
+    points = converter.held_levels(["a", "b", "c"], input_changes)
     assert points[0] == (0.0, "a")
     # each change comes at cycle 8 of the conversion before, after its sample and before the next
     change = points[1][0]
