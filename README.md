@@ -203,25 +203,26 @@ turn a passing row into a failing one. All four were caught in runs/signoff_2026
 
 ## CPU time
 
-From the sign-off run recorded in runs/signoff_2026-12-25, one ngspice thread a run, with
-the extracted array. A bench's time is read from its run folder's file times, so it is wall
-time on a loaded 8-core machine and a little above its CPU time.
+From the sign-off run recorded in runs/signoff_2026-12-25 (commit 6e78dca), one ngspice
+thread a run, with the extracted array. A bench's time is the span from the first to the last
+file written in its run folder, so it is wall time on a loaded 8-core machine and a little
+above its CPU time.
 
 | Bench | Corner | Time | Runs in a sign-off |
 |---|---|---|---|
-| settle | ss_cold | 31 s | ss_cold (the row's corner), and again there for fault F1 |
-| noise | each | about 1 s | 3 corners |
-| comparator | each | 19 to 23 s | 3 corners |
-| trim | one mismatch sample | 48 s (4 short transients in one libngspice session) | 20 samples at 3 corners |
-| convert | each (trim, then 6 levels in two parallel decks) | 8 to 8.5 min | 3 corners |
-| steps | tt (trim, then 8 levels in two parallel decks) | 6 min | tt, and again for fault C1 |
-| trims | tt (6 conversions in two parallel decks) | 5.3 min | tt, and again for fault C2 |
+| settle | ss_cold | 43 s | ss_cold (the row's corner), and again there for fault F1 |
+| noise | each | under 1 s | 3 corners |
+| comparator | each | 21 to 23 s | 3 corners |
+| trim | one mismatch sample | 37 to 101 s, median 52 s (4 short transients in one libngspice session) | 20 samples at 3 corners |
+| convert | each (trim, then 6 levels in two parallel decks) | 6.6 to 6.7 min | 3 corners |
+| steps | tt (trim, then 8 levels in two parallel decks) | 4 min | tt, and again for fault C1 |
+| trims | tt (6 conversions in two parallel decks) | 3.2 min | tt, and again for fault C2 |
 | power | tt (3 conversions, logic as transistors) | 6.7 min | tt |
-| array (keesar_cdac.toml) | each, and 20 samples at tt | under 0.1 s a run | 3 corners and 20 samples, again for fault F3 |
+| array (keesar_cdac.toml) | each, and 20 samples at tt | under 0.5 s a run | 3 corners and 20 samples, again for fault F3 |
 
 The array's drawing, extraction and checks cost seconds: Magic draws it in 0.3 s, `signoff extract` takes 0.9 s, and
-signoff's drc took 3.9 s, lvs 0.8 s and pex 0.8 s. A whole `.ci/run` in a clean clone (commit d6796d4) took
-20.3 min of wall time and 103 CPU-minutes on 8 cores, inside the budget of 180 CPU-minutes
+signoff's drc took 6 s, lvs 1 s and pex 1 s, as it rounds them. A whole `.ci/run` in a clean clone (commit 6e78dca) took
+20.4 min of wall time and 111 CPU-minutes on 8 cores, inside the budget of 180 CPU-minutes
 that a 2-core machine needs to finish within 120 minutes.
 
 One whole-converter conversion with cosimulated logic costs about one CPU-minute at a 1 ns
