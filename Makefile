@@ -10,6 +10,8 @@ include mk/switch.mk
 include mk/sweeps.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 demo: logic layout
 	signoff sim signoff/keesar.toml convert --corner tt

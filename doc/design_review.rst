@@ -65,7 +65,8 @@ the plan added the cases C1 and C2. The last column names where the answer can b
      - EN low clears the synchronised enable at once (R10), which forces idle with DONE low;
        a conversion starts only after a whole idle period; TRIMP and TRIMN are registered
        when SAMP rises.
-     - tests/test_sar_enable.py (Icarus); pending: logic bench (logic_bench, logic_reset rows)
+     - logic bench (rows logic_bench and logic_reset): trim words changed in ten cycles of a
+       conversion, EN low in every cycle
    * - R8
      - The plan had no CPU budget.
      - Minor
@@ -175,8 +176,8 @@ the converter's +-0.5 LSB bins. Three findings needed changes.
        conversion is dropped with no DONE, the plates go to VCM and the code is held.
        Cycle 0 comes at the fourth edge after EN returns, 281 ns of bias before the sample
        against the 106 to 213 ns VBP needs.
-     - tests/test_sar_enable.py (Icarus: a 20 ns pulse mid-conversion, EN low for five
-       clocks, RST_N mid-conversion, pulses of 1, 20 and 200 ns at 22 places);
+     - logic bench (rows logic_bench and logic_reset, Icarus: a 20 ns pulse mid-conversion,
+       EN low for five clocks, RST_N mid-conversion, pulses of 1, 20 and 200 ns at 22 places);
        ``make en-pulse`` at tt, recorded in runs/en_pulse.md
    * - R11
      - The mismatch rows never exercise the trim: the combined models draw the MIM at
@@ -337,3 +338,46 @@ answers below that rest on signoff's behaviour were settled here.
      - None
      - Holds.
      - the CPU table in the README
+
+Findings of the model and the logic's bench and flow
+----------------------------------------------------
+
+The error-and-noise model, the logic's self-checking bench and the stock flow were built in
+the plan's third step and found these. None changes the architecture, so no second review was
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - A 498 kHz sine at 500 LSB, ss, -20 C, 1.6 V: near 0.88 V both gates of every track
+       switch sit at threshold (R2), and a pin's tracking delay grows from 8 ns to 15 ns.
+       The held input then bends where each pin crosses 0.88 V, and the model's SNDR falls
+       to 49.6 dB against the stretch row's 57 (61 dB at tt and ff_hot). The transistors
+       show the same delay on the eight-sample sine.
+     - Minor (stretch row)
+     - None in this step. Track gates two and four times as wide reach 53.8 and 56.2 dB,
+       because their junctions add to the delay everywhere. The bootstrapped sampling switch
+       of the plan's later work removes the dead zone.
+     - model_sndr (model bench at ss_cold); runs/sampler_width.md
+   * - R14
+     - The plan counted about 60 flip-flops and 2016 um2 of logic. Through the stock flow
+       keesar_sar is 48 flip-flops and 265 cells, 2698 um2 with tap cells, on a 67 x 67 um
+       die, after 17 hold buffers on the inputs timed at zero minimum delay.
+     - Minor
+     - The macro's area estimate in the README takes the flow's die.
+     - flow bench (flow_violations, flow_setup_slack, flow_hold_slack)
+   * - R15
+     - EN falling in cycle 13 clears DONE half way through its clock while SIGN and MAG
+       already hold the new code, so a reader that samples DONE on rising edges sees a new
+       code with no DONE.
+     - Minor
+     - The code is complete and right, and the logic holds it through EN low. The datasheet
+       tells integrators to take the code on DONE only.
+     - logic bench (EN low in every cycle of a conversion)

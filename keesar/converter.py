@@ -1,6 +1,9 @@
 """Whole-converter decks: keesar_adc on the bench's board, and its codes read back."""
 
 import math
+from collections import namedtuple
+
+import numpy as np
 
 from . import benchenv
 from .figures import BenchOutputError, read_figures
@@ -26,6 +29,16 @@ def start_ns(index):
     return CLOCK_DELAY_NS + (FIRST_START_EDGE + CYCLES * index) * PERIOD_NS
 
 
+def sampe_edge_ns(start):
+    """When SAMPE's kit buffer sees its input fall, in the conversion that opens at `start`.
+
+    SAMPE falls with the clock in cycle 2. The clock crosses VDD/2 half an edge after it
+    starts to fall; the input bridge, the cosimulation step and half the output bridge's
+    ramp (10 ps each) follow.
+    """
+    return start + 2.5 * PERIOD_NS + EDGE_NS / 2 + 0.025
+
+
 def logic_lines(variant):
     """Includes for the SAR logic: cosimulated, or synthesised as transistors."""
     built = root() / "build" / "logic"
@@ -45,6 +58,15 @@ def logic_lines(variant):
         lines.append(f".model keesar_sar_cosim d_cosim simulation=\"ivlng\" "
                      f"sim_args=[\"{built / 'keesar_sar_cosim.vvp'}\"] delay=10p")
     return lines
+
+
+class Sine(namedtuple("Sine", "amplitude_lsb frequency_hz phase_deg")):
+    """A differential input sine: (amplitude_lsb / 2) x sin(2 pi f t + phase) on each pin, about VCM."""
+
+    def at(self, time_ns):
+        """The sine's differential value in LSB at `time_ns`, a number or an array."""
+        return self.amplitude_lsb * np.sin(2 * np.pi * self.frequency_hz * np.asarray(time_ns) * 1e-9
+                                           + np.radians(self.phase_deg))
 
 
 def pwl(points):
@@ -71,13 +93,14 @@ def held_levels(values, changes):
 
 
 def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
-         stop=None, measures=(), options=(), enable=None, starts=None):
+         stop=None, measures=(), options=(), enable=None, starts=None, sine=None):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
     are pins and change between conversions. EN is held high unless `enable`
     gives its PWL points (ns, level); `starts` then gives the time each
-    conversion opens, which is start_ns(k) when EN stays high.
+    conversion opens, which is start_ns(k) when EN stays high. With `sine`,
+    a Sine, the input runs as that sine from time zero and input_lsb is unused.
     """
     count = len(conversions)
     vcm = setup["vcm"]
@@ -105,8 +128,13 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
 
     lines.append("* input, differential about VCM, through 1 kOhm a pin")
     for pin, sign in (("inp", 1), ("inn", -1)):
-        values = [f"{vcm + sign * x * LSB_V / 2:.7f}" for x, _, _ in conversions]
-        lines += [f"Vvin_{pin} vin_{pin}_src 0 {pwl(held_levels(values, changes=input_changes))}",
+        if sine:
+            source = (f"SIN({vcm} {sign * sine.amplitude_lsb * LSB_V / 2:.9f} {sine.frequency_hz:.6f} "
+                      f"0 0 {sine.phase_deg:.9f})")
+        else:
+            values = [f"{vcm + sign * x * LSB_V / 2:.7f}" for x, _, _ in conversions]
+            source = pwl(held_levels(values, changes=input_changes))
+        lines += [f"Vvin_{pin} vin_{pin}_src 0 {source}",
                   f"Rvin_{pin} vin_{pin}_src v{pin} 1k"]
 
     lines.append("")

@@ -61,14 +61,22 @@ def start_batches(jobs, folder=None):
         running.append((name, process, log))
 
     outputs = {}
-    for name, process, log in running:
-        code = process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text()
-        if code != 0:
-            raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
-        check_log(text, name)
-        outputs[name] = text
+    try:
+        for name, process, log in running:
+            code = process.wait()
+            log.close()
+            text = (folder / f"{name}.log").read_text()
+            if code != 0:
+                raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
+            check_log(text, name)
+            outputs[name] = text
+    finally:
+        # one failed deck voids the batch, so the others are stopped rather than left running
+        for _, process, log in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
     return outputs
 
 

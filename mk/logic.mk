@@ -10,7 +10,7 @@ LOGIC_OUTPUTS := $(LOGIC_BUILD)/keesar_sar_cosim.vvp \
                  $(LOGIC_BUILD)/keesar_logic_cells.spice \
                  $(LOGIC_BUILD)/keesar_logic_tr.spice
 
-.PHONY: logic logic-cell logic-clean
+.PHONY: logic logic-cell logic-bench logic-clean
 
 logic: $(LOGIC_OUTPUTS)
 
@@ -50,6 +50,10 @@ $(LOGIC_BUILD)/keesar_logic_tr.spice: $(LOGIC_BUILD)/keesar_sar_synth.json $(LOG
 # the committed cell is typed out by the script
 logic-cell: $(LOGIC_SCRIPT)
 	python3 $(LOGIC_SCRIPT) cell --out cells/keesar_logic.spice
+
+# self-checking bench around the behavioural model, in build/logic_bench
+logic-bench:
+	python3 -m keesar.logicbench
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

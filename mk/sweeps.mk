@@ -12,3 +12,8 @@ array-mismatch-sweep:
 
 en-pulse: logic layout
 	signoff sim sweeps/en_pulse.toml en_pulse --corner tt -j 1 --out build/en_pulse
+
+# model SNDR at ss_cold with the sampler's track gates widened, on copies; recorded in runs/sampler_width.md
+.PHONY: sampler-width-sweep
+sampler-width-sweep: logic layout
+	python3 scripts/sampler_width.py 2 4

@@ -1,0 +1,340 @@
+"""Model bench: the blocks simulated at this corner feed the model, which is held against the
+whole converter on an eight-sample sine and then runs the records too long for transistors.
+"""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import benchenv, converter, model, records
+from .figures import read_figures
+from .trim import joint_codes
+from .spice import root, run_folder, start_batches
+
+# eight-sample sine: three cycles in eight conversions, each sample at its own phase
+SINE_SAMPLES = 8
+SINE_CYCLES = 3
+SINE_AMPLITUDE_LSB = 500.0
+SINE_PHASE_DEG = 10.0
+CONVERSIONS_A_DECK = 2
+CONVERSION_NS = converter.CYCLES * converter.PERIOD_NS
+
+# sampling: the P side through a whole window, its pin rising and then falling to each level
+# Near 0.88 V at ss, -20 C and 1.6 V both gates of a track switch sit at threshold, and the
+# delay there doubles within 0.1 V, so the levels crowd around it.
+SAMPLE_LEVELS_V = (0.05, 0.3, 0.55, 0.7, 0.8, 0.875, 0.95, 1.05, 1.15)
+SAMPLE_SLOPE_V_PER_NS = 0.001
+SAMPLE_RAMP_NS = 50.0
+SAMPLE_EDGE_NS = 170.0
+SAMPLE_READ_NS = 50.0
+
+# long records of the model
+SPECTRUM_SAMPLES = 4096
+SPECTRUM_CYCLES = 2039
+RAMP_PER_LSB = 64
+RAMP_LIMIT_LSB = 520
+NOISE_SEED = 20261225
+
+BLOCK_DECKS = ("comparator", "noise", "settle")
+
+
+def sides():
+    return (("p", "P"), ("n", "N"))
+
+
+def bottoms(side):
+    return " ".join(f"b{side}{bit}" for bit in range(8, -1, -1))
+
+
+def trims(side):
+    return " ".join(f"tb{side}{bit}" for bit in range(3, -1, -1))
+
+
+def route_loads():
+    """The core's estimated routes on the top plates and coupling nodes, as bench lines."""
+    lines = []
+    for line in benchenv.cell_file("keesar_core").read_text().splitlines():
+        match = re.match(r"^Cw_(top|x)([pn])\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
+        if match:
+            kind, side, _, other, value = match.groups()
+            other = "0" if other == "VSS" else other.lower()
+            lines.append(f"Cw_{kind}{side} {kind}{side} {other} {value}")
+    if len(lines) != 4:
+        raise benchenv.BenchSetupError("keesar_core no longer has one route load on each TOP and X")
+    return lines
+
+
+def array_deck(setup):
+    """AC: each bottom plate's and trim plate's pull on its floating top plate."""
+    lines = ["* KEESAR model: transfer weights of both arrays on the comparator's inputs",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}",
+             f".include {benchenv.cell_file('keesar_comparator')}",
+             "Vvdd vdd 0 {vdd}",
+             "Vvcm vcm 0 {vcm}",
+             "Ven en 0 {vdd}",
+             "Vstrobe strobe 0 0",
+             "Voff off 0 0",
+             ""]
+    for side, label in sides():
+        lines.append(f"* {label} array with its sampler off")
+        for bit in range(8, -1, -1):
+            lines.append(f"Vb{side}{bit} b{side}{bit} 0 dc {{vcm}} ac 0")
+        for bit in range(3, -1, -1):
+            lines.append(f"Vtb{side}{bit} tb{side}{bit} 0 dc {{vcm}} ac 0")
+        lines += [f"Xsample_{side} vcm {bottoms(side)} top{side} x{side} off off vcm vdd 0 keesar_sampler",
+                  f"Xarray_{side} top{side} {bottoms(side)} {trims(side)} x{side} vcm 0 keesar_cdac",
+                  # the floating nodes need a DC level: the gates' leakage alone pulls them off VCM
+                  f"Rdc_top{side} top{side} vcm 1g noisy=0",
+                  f"Rdc_x{side} x{side} vcm 1g noisy=0",
+                  ""]
+    lines += ["* estimated routes of the core"] + route_loads()
+    lines += ["",
+              "Xcomp topp topn strobe en dec decb vdd 0 keesar_comparator",
+              ".nodeset v(dec)=0 v(decb)={vdd}",
+              "",
+              ".control",
+              "set num_threads=1"]
+    for side, _ in sides():
+        sources = [(f"vb{side}{bit}", f"weight_{side}{bit}") for bit in range(8, -1, -1)]
+        sources += [(f"vtb{side}{bit}", f"trim_weight_{side}{bit}") for bit in range(3, -1, -1)]
+        for source, name in sources:
+            lines += [f"alter @{source}[acmag] = 1",
+                      "ac lin 1 1meg 1meg",
+                      f"let {name} = real(v(top{side}))",
+                      f"echo \"{name} = $&{name}\"",
+                      f"alter @{source}[acmag] = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sampler_deck(setup):
+    """Transient: the P side sampling its pin as it rises, and then falls, to each level at the edge.
+
+    The window runs as in a conversion: plates and top at VCM, then SAMP and the open plate
+    boxes for 2.5 clocks before SAMPE falls, with SAMP and SAMPE through the logic's kit
+    buffers. The pin ramps for the last SAMPLE_RAMP_NS and then stays at the level, and the
+    bottom plates stay on it, so the floating top plate ends within millivolts of VCM: the
+    read is then as linear as the comparator's own decisions near balance.
+    """
+    edge = SAMPLE_EDGE_NS
+    opens = edge - 2.5 * converter.PERIOD_NS
+    read = edge + SAMPLE_READ_NS
+    cells = root() / "build" / "logic" / "keesar_logic_cells.spice"
+    if not cells.is_file():
+        raise benchenv.BenchSetupError(f"missing {cells}: run make logic first")
+
+    def at(offset_ns):
+        return f"{{level + slope * {offset_ns}}}"
+    lines = ["* KEESAR model: the P side's held input against its pin, through a whole sampling window",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}",
+             f".include {benchenv.cell_file('keesar_comparator')}",
+             f".include {benchenv.cell_file('keesar_plates')}",
+             f".include {cells}",
+             ".param level={vcm} slope=0",
+             ""]
+    lines += benchenv.board_supplies()
+    lines += ["Ven en 0 {vdd}",
+              "Vstrobe strobe 0 0",
+              "Vlow low 0 0",
+              "",
+              "* pin through 1 kOhm: held, then a ramp that reaches the level at the edge",
+              f"Vvin vin_src 0 PWL(0 {at(-SAMPLE_RAMP_NS)} {edge - SAMPLE_RAMP_NS:.3f}n {at(-SAMPLE_RAMP_NS)} "
+              f"{edge:.3f}n {at(0)})",
+              "Rvin vin_src vinp 1k",
+              "",
+              "* SAMP from the window's start, SAMPE until the edge, through the logic's buffers",
+              f"Vsamp_in samp_in 0 PWL(0 0 {opens - 0.005:.3f}n 0 {opens + 0.005:.3f}n {{vdd}})",
+              "Xdrive_samp samp_in 0 0 vdd vdd samp sky130_fd_sc_hd__buf_4",
+              "Cw_samp samp 0 20f",
+              f"Vsampe_in sampe_in 0 PWL(0 {{vdd}} {edge - 0.005:.3f}n {{vdd}} {edge + 0.005:.3f}n 0)",
+              "Xdrive_sampe sampe_in 0 0 vdd vdd sampe sky130_fd_sc_hd__buf_4",
+              "Cw_sampe sampe 0 20f",
+              "",
+              "* plate boxes at VCM, then open (UP = DN = 1) from the window's start",
+              f"Vplates plates_src 0 PWL(0 0 {opens:.3f}n 0 {opens + 0.2:.3f}n {{vdd}})",
+              "Rplates plates_src plates 100",
+              "",
+              "* P side, with the comparator's other input on VCM",
+              f"Xsample_p vinp {bottoms('p')} topp xp samp sampe vcm vdd 0 keesar_sampler",
+              f"Xplates_p {bottoms('p')} {' '.join(['plates'] * 18)} vref vcm vdd 0 keesar_plates",
+              f"Xtrim_p {trims('p')} {' '.join(['low'] * 8)} vref vcm vdd 0 keesar_trim",
+              f"Xarray_p topp {bottoms('p')} {trims('p')} xp vcm 0 keesar_cdac",
+              "Xcomp topp vcm strobe en dec decb vdd 0 keesar_comparator",
+              ".nodeset v(dec)=0 v(decb)={vdd}",
+              ""]
+    lines += ["* estimated routes of the core"] + [line for line in route_loads() if line.split()[0][-1] == "p"]
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "save topp"]
+    for index, level in enumerate(SAMPLE_LEVELS_V):
+        for kind, slope in (("rising", SAMPLE_SLOPE_V_PER_NS), ("falling", -SAMPLE_SLOPE_V_PER_NS)):
+            name = f"held_{kind}_{index}"
+            lines += [f"alterparam level={level}",
+                      f"alterparam slope={slope}",
+                      "reset",
+                      f"tran 0.5n {read + 2:.1f}n",
+                      f"let {name} = 1e3",
+                      f"meas tran {name} find v(topp) at={read:.1f}n",
+                      f"if {name} gt 100",
+                      f"  echo \"Error: measure {name} did not run\"",
+                      "  quit 1",
+                      "end",
+                      f"echo \"{name} = $&{name}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_deck(name, setup):
+    """One of the block benches' own decks, on this corner's header and netlist."""
+    path = root() / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise benchenv.BenchSetupError(f"missing block deck {path}")
+    text = path.read_text().splitlines()
+    lines = [text[0], f".include {setup['header']}", f".include {setup['netlist']}"]
+    for line in text[1:]:
+        if line.lower().startswith(".include"):
+            target = Path(os.path.expandvars(line.split(None, 1)[1].strip()))
+            if not target.is_absolute():
+                target = (path.parent / target).resolve()
+            if not target.is_file():
+                raise benchenv.BenchSetupError(f"{path.name} includes a missing file {target}")
+            line = f".include {target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def sine_of_deck(index):
+    """The deck's input: the record's sine, shifted so that its conversions are the record's next two."""
+    sine = converter.Sine(SINE_AMPLITUDE_LSB, SINE_CYCLES / SINE_SAMPLES / CONVERSION_NS * 1e9, 0.0)
+    record_ns = index * CONVERSIONS_A_DECK * CONVERSION_NS - converter.start_ns(0)
+    phase = SINE_PHASE_DEG + 360.0 * sine.frequency_hz * record_ns * 1e-9
+    return sine._replace(phase_deg=phase % 360.0)
+
+
+def main():
+    setup = benchenv.corner()
+    folder = run_folder()
+    figures = {}
+
+    # arrays first: the trim codes come from their weights
+    names = [f"{kind}_{side}{bit}" for side, _ in sides()
+             for kind, top in (("weight", 8), ("trim_weight", 3)) for bit in range(top, -1, -1)]
+    output = start_batches([("model_array", array_deck(setup))], folder)["model_array"]
+    figures.update(read_figures(output, names))
+    arrays = {side: model.Array(tuple(figures[f"weight_{side}{bit}"] for bit in range(8, -1, -1)),
+                                tuple(figures[f"trim_weight_{side}{bit}"] for bit in range(3, -1, -1)))
+              for side, _ in sides()}
+    code_p, code_n = joint_codes(model.error_lsb(arrays["p"]), model.error_lsb(arrays["n"]))
+
+    # the rest of the blocks and the whole converter, side by side
+    decks = [("model_sampler", sampler_deck(setup))]
+    decks += [(f"model_{name}", block_deck(name, setup)) for name in BLOCK_DECKS]
+    sines = {}
+    for index in range(SINE_SAMPLES // CONVERSIONS_A_DECK):
+        name = f"model_sine_{index}"
+        sines[name] = sine_of_deck(index)
+        decks.append((name, converter.deck(setup, [(None, code_p, code_n)] * CONVERSIONS_A_DECK,
+                                           title=name, sine=sines[name])))
+    outputs = start_batches(decks, folder)
+
+    block_names = {"model_sampler": [f"held_{kind}_{index}" for kind in ("rising", "falling")
+                                     for index in range(len(SAMPLE_LEVELS_V))],
+                   "model_comparator": ["offset_mv"],
+                   "model_noise": ["comparator_noise_uv", "ktc_lsb"],
+                   "model_settle": ["error_half_lsb", "step_lsb"]}
+    for name, wanted in block_names.items():
+        figures.update(read_figures(outputs[name], wanted))
+    blocks = model.blocks_from_figures(figures, setup["vref"], setup["vcm"],
+                                       SAMPLE_LEVELS_V, SAMPLE_SLOPE_V_PER_NS)
+
+    # transistors against the model, sample by sample
+    rows = []
+    for name, sine in sines.items():
+        codes = converter.read_codes(outputs[name], CONVERSIONS_A_DECK, setup["vdd"])
+        edges = [converter.sampe_edge_ns(converter.start_ns(index)) for index in range(CONVERSIONS_A_DECK)]
+        held = model.sampled(blocks, lambda t, sine=sine: sine.at(t) * model.LSB_V, edges)
+        sign, mag = model.convert(blocks, held, code_p, code_n)
+        for (_, _, value), modelled, x in zip(codes, model.values(sign, mag), held):
+            rows.append((x / model.LSB_V, value, float(modelled)))
+
+    report(setup, blocks, code_p, code_n, rows, folder)
+    return 0
+
+
+def code_error(rows):
+    """The largest |model - transistors| over (input, transistors, model) rows, in LSB."""
+    if not rows:
+        raise ValueError("no samples to compare")
+    return max(abs(transistors - modelled) for _, transistors, modelled in rows)
+
+
+def spectrum_record(blocks, code_p, code_n):
+    """Code values of the coherent record near Nyquist, with the model's noise, and its input frequency."""
+    sine = converter.Sine(SINE_AMPLITUDE_LSB, SPECTRUM_CYCLES / SPECTRUM_SAMPLES / CONVERSION_NS * 1e9,
+                          SINE_PHASE_DEG)
+    instants = np.arange(SPECTRUM_SAMPLES) * CONVERSION_NS
+    held = model.sampled(blocks, lambda t: sine.at(t) * model.LSB_V, instants)
+    sign, mag = model.convert(blocks, held, code_p, code_n, np.random.default_rng(NOISE_SEED))
+    return model.values(sign, mag), sine.frequency_hz
+
+
+def ramp_record(blocks, code_p, code_n):
+    """DNL and INL of every inner code from a noiseless full-code ramp of static levels."""
+    inputs = records.ramp(-RAMP_LIMIT_LSB, RAMP_LIMIT_LSB, RAMP_PER_LSB)
+    sign, mag = model.convert(blocks, inputs * model.LSB_V, code_p, code_n)
+    return records.linearity(model.values(sign, mag), 1.0 / RAMP_PER_LSB)
+
+
+def long_records(blocks, code_p, code_n):
+    """SNDR near Nyquist with noise, and DNL and INL from a noiseless full-code ramp."""
+    values, frequency = spectrum_record(blocks, code_p, code_n)
+    dnl, inl = ramp_record(blocks, code_p, code_n)
+    return {"frequency_hz": frequency, "sndr_db": records.sndr_db(values, SPECTRUM_CYCLES),
+            "dnl": dnl, "inl": inl}
+
+
+def report(setup, blocks, code_p, code_n, rows, folder):
+    print(f"trim_p = {code_p}")
+    print(f"trim_n = {code_n}")
+    print(f"e_p_lsb = {model.error_lsb(blocks.p):.4f}")
+    print(f"e_n_lsb = {model.error_lsb(blocks.n):.4f}")
+    print(f"array_gain = {(blocks.p.gain + blocks.n.gain) / 2:.5f}")
+    for index, (delay, error) in enumerate(zip(blocks.sample_delay_ns, blocks.sample_error_v)):
+        print(f"sample_delay_{index}_ns = {delay:.4f}")
+        print(f"sample_error_{index}_mv = {error * 1e3:.4f}")
+    print(f"offset_mv = {blocks.offset_v * 1e3:.4f}")
+    print(f"comparator_noise_uv = {blocks.comparator_noise_v * 1e6:.2f}")
+    print(f"ktc_lsb = {blocks.ktc_v / model.LSB_V:.4f}")
+    print(f"settle_residue = {blocks.settle_residue:.3e}")
+
+    for index, (x, transistors, modelled) in enumerate(rows):
+        print(f"sample_{index}_input_lsb = {x:.3f}")
+        print(f"sample_{index}_code_lsb = {transistors}")
+        print(f"sample_{index}_model_lsb = {modelled}")
+    print(f"code_error_lsb = {code_error(rows)}")
+
+    found = long_records(blocks, code_p, code_n)
+    print(f"sndr_input_khz = {found['frequency_hz'] / 1e3:.3f}")
+    print(f"sndr_db = {found['sndr_db']:.3f}")
+    print(f"enob = {records.enob(found['sndr_db']):.3f}")
+    print(f"dnl_max_lsb = {np.abs(found['dnl']).max():.4f}")
+    print(f"inl_max_lsb = {np.abs(found['inl']).max():.4f}")
+    print(f"dnl_major_lsb = {abs(records.major_carry_dnl(found['dnl'])):.4f}")
+
+    # the blocks and the codes for the datasheet's curves
+    saved = {"corner": setup["name"], "trim_p": code_p, "trim_n": code_n,
+             "blocks": {"p": vars(blocks.p), "n": vars(blocks.n),
+                        **{key: value for key, value in vars(blocks).items() if key not in ("p", "n")}},
+             "samples": [{"input_lsb": x, "transistors_lsb": t, "model_lsb": m} for x, t, m in rows]}
+    (folder / "model.json").write_text(json.dumps(saved, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -109,3 +109,30 @@ VCM, and the nominal error is -0.011 to -0.016 LSB over the three corners.
 Magic's full rules flagged met2.3a where two holes in the metal2 shield, one for each trim
 unit's via, stacked exactly one pitch apart. Each trim unit now takes a track offset
 different from the unit below it.
+
+## Model: the held charge read after a large swing of the top plate
+
+The model's first sampling deck held a level, moved every bottom plate back to VCM and read
+the top plate there, as a conversion does before its sign decision. The top plate then sits
+up to 0.5 V from VCM, where the comparator's input and the switch junctions load it
+differently, and that readout error (2 LSB at 250 LSB, tt) entered the model as a held error
+that the converter never sees, since it takes its decisions near balance. The deck now stops
+the pin at the level after the edge and leaves the bottom plates on it, so the floating top
+plate ends within millivolts of VCM.
+
+## Model: three sampling levels at ss, -20 C
+
+The first sampling deck ramped the differential input through three levels (0 and
++-0.9 V). At ss, -20 C and 1.6 V the model then missed the transistors by 4 LSB on the
+eight-sample sine. Near 0.88 V both gates of every track switch sit at threshold, and a pin's
+delay grows from 8 ns to 15 ns within 0.1 V, which three differential levels could not
+resolve, while a rising ramp alone mixed each side's level with its direction. The deck now
+runs the P side alone, rising and falling through nine pin levels crowded around 0.88 V, and
+the model takes the N side from the same table at its own pin's level.
+
+## Flow: two clocks on the STROBE net
+
+With the ports left unbuffered, a second generated clock declared on the STROBE port sat on
+the same net as the one on the gate's output, and the clock tree step stopped with CTS-0114.
+The SDC now declares one combinational clock on the gate's output, found as the driver of
+the STROBE net.
