@@ -15,11 +15,12 @@ FIND_TEMP = 27.0
 FIND_VDD = 1.8
 
 # transient schedule of one measurement, ns
+# Each step has about one clock to settle before it is read, as the converter gives its MSB.
 RESET_END = 40
-UNIT_STEP = 100
-UNIT_BACK = 200
-MSB_STEP = 300
-STOP = 420
+UNIT_STEP = 80
+UNIT_BACK = 140
+MSB_STEP = 200
+STOP = 270
 EDGE = 0.2
 
 

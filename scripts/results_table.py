@@ -20,6 +20,23 @@ CONFIGURATIONS = [
     ("keesar_cdac", "signoff run signoff/keesar_cdac.toml", "extracted"),
 ]
 
+# rows that no netlist makes directly, found by the words of their description
+SOURCES = [
+    ("Model codes against the transistors", "model against the transistors (extracted array, other blocks schematic)"),
+    ("Model SNDR", "model, from block decks (extracted array, other blocks schematic)"),
+    ("logic bench", "RTL in Icarus"),
+    ("Reset test in Icarus", "RTL in Icarus"),
+    ("OpenROAD flow", "routed logic (stock flow)"),
+    ("slack at the slow and fast corners", "routed logic (stock flow)"),
+]
+
+
+def source(row, netlist):
+    for words, found in SOURCES:
+        if words in row:
+            return found
+    return netlist
+
 
 def cells_of(line):
     """A Markdown table line's cells; an escaped pipe (\\|) stays inside its cell."""
@@ -44,12 +61,12 @@ def main():
         if not (folder / "table.md").is_file():
             sys.exit(f"{folder}/table.md is missing")
         lines += ["", f"`{command}`:", "",
-                  "| Row | Limit | Worst | Unit | Where | Status | Netlist |",
+                  "| Row | Limit | Worst | Unit | Where | Status | Source |",
                   "|---|---|---|---|---|---|---|"]
         for row in rows(folder):
             measured = not row["Status"].startswith("not measured")
             lines.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
-                         f"{row['Where']} | {row['Status']} | {netlist if measured else ''} |")
+                         f"{row['Where']} | {row['Status']} | {source(row['Row'], netlist) if measured else ''} |")
     lines += ["", END]
 
     readme = Path("README.md")

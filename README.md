@@ -46,7 +46,7 @@ From the sign-off run recorded in runs/signoff_2026-12-25/.
 
 `signoff run signoff/keesar.toml`:
 
-| Row | Limit | Worst | Unit | Where | Status | Netlist |
+| Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | Six static levels after endpoint fit and trim, worst error (transistors, typical) | at most 1 | 0 | LSB | tt | met on the schematic | extracted array, other blocks schematic |
 | Six static levels after endpoint fit and trim, worst error (transistors, every corner) | at most 2 | 0 | LSB | tt | met on the schematic | extracted array, other blocks schematic |
@@ -68,7 +68,7 @@ From the sign-off run recorded in runs/signoff_2026-12-25/.
 
 `signoff run signoff/keesar_cdac.toml`:
 
-| Row | Limit | Worst | Unit | Where | Status | Netlist |
+| Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | Untrimmed MSB error against the lower bits plus one unit, 3 sigma about the mean of 20 seeds (extracted array) | at least -0.875, at most 0.875 | -0.094414 | LSB | tt, 3sigma of 20 samples | met | extracted |
 | Untrimmed MSB error with no mismatch: the drawing's own error, which must leave the trim's reach to the random part (extracted array) | at least -0.19, at most 0.19 | -0.015647 | LSB | ff_hot | met | extracted |
@@ -88,7 +88,8 @@ make test    # pytest, then signoff run on signoff/keesar_cdac.toml and signoff/
 `.ci/run` installs what CI needs and runs `make test`.
 
 The project needs these tools: ngspice 45 (with d_cosim and libngspice), Icarus Verilog,
-Yosys (with read_slang), Magic, netgen, KLayout, Python 3 with pytest, the sky130A kit under
+Yosys (with read_slang), OpenROAD with its stock flow scripts in $FLOW_HOME (platform
+sky130hd), Magic, netgen, KLayout, Python 3 with NumPy and pytest, the sky130A kit under
 $PDK_ROOT, and
 `signoff`, the sign-off command of this workplace. `signoff` judges every row of the KEESAR
 specification at the corners tt, ss_cold and ff_hot, and for the drawn array also runs DRC,
@@ -136,6 +137,9 @@ the logic holds every box open while the sampler drives its plate.
 | comparator | deck | the comparator on both arrays' top plates, DEC into the logic's buffer: threshold by bisection, full-scale decision then 0.25 LSB the other way half a clock later, each sign, and 0.5 LSB decisions | decision_ns, recovery_failures, kickback_lsb, offset_mv, preamp_gain, tail_vsd_mv |
 | power | command | whole converter at 1 MS/s on a mid-scale sine, logic synthesised to sky130_fd_sc_hd transistors on its own supply; VREF and VCM current read at the pins, after the board's decoupling, over whole conversions | current_ua, i_vdd_ua, i_vref_ua, i_vcm_ua, i_logic_ua |
 | array | deck (signoff/keesar_cdac.toml) | one array alone, its bottom plates driven through the switch boxes' on-resistance: C0 stepped, then C8 against C7 to C0 | msb_error_lsb, in the trim bench's e_P scale |
+| model | command | block decks at the corner (the arrays' transfer weights by AC, the P side sampling through whole windows at nine pin levels, and the comparator, noise and settle decks), the model built from them, then the whole converter on an eight-sample sine in four parallel decks against the model; the model's SNDR near Nyquist and a full-code ramp | code_error_lsb, sndr_db, enob, dnl_max_lsb, inl_max_lsb |
+| logic | command, no corners | Icarus: the self-checking bench tb/keesar_adc_tb.sv around keesar_sar and the behavioural macro model rtl/keesar_adc_model.sv, every output checked on both clock edges | failures, unknown_outputs |
+| flow | command, no corners | keesar_sar through the stock OpenROAD flow on sky130hd (scripts/flow.sh, flow/), timed at the slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_count |
 
 ## Sweeps outside CI
 
@@ -148,6 +152,10 @@ Each make target below records its result, failures too, under runs/.
 | `make mismatch-sweep` | the trim bench's 20 seeds at the three corners with the MIM at the kit's per-device 2.8 %um, MOS mismatch unchanged | runs/mismatch_sweep.md |
 | `make array-mismatch-sweep` | the array bench over 200 seeds at tt with the MIM at 2.8 %um | runs/array_mismatch.md |
 | `make en-pulse` | the whole converter at tt with a 20 ns EN-low pulse mid-conversion, then two conversions | runs/en_pulse.md |
+| `make sampler-width-sweep` | the model bench at ss_cold on copies with the sampler's track gates two and four times as wide | runs/sampler_width.md |
+| `make flow` | the stock OpenROAD flow on keesar_sar into build/flow, as the flow bench runs it | build/flow (reports) |
+| `make logic-bench` | the logic bench by hand, into build/logic_bench | its printed counts |
+| `make datasheet-plots` | the datasheet's curves from a recorded run's model records, and the MSB step at ss_cold (needs matplotlib) | doc/*.png |
 
 At the per-device 2.8 %um the trim does its work: on the extracted array over 20 seeds at
 each corner and 1.6 V, the major-carry DNL before trim reached 0.52 to 0.56 LSB and after trim
@@ -240,14 +248,16 @@ the three corners, and the logic gives it 281 ns before the first sample is take
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: leaves keesar_cdac (drawn), keesar_swbox, keesar_sampler, keesar_trim, keesar_bias, keesar_preamp, keesar_latch; levels above keesar_plates, keesar_comparator, keesar_core, keesar_logic, keesar_adc |
-| rtl/ | keesar_sar and its d_cosim wrapper |
+| rtl/ | keesar_sar, its d_cosim wrapper and the behavioural macro model keesar_adc_model |
+| tb/ | the logic's self-checking Icarus testbench |
+| flow/ | the stock OpenROAD flow's design configuration and SDC for keesar_sar |
 | benches/ | plain ngspice decks and the switch sweep |
-| scripts/ | the array's Magic script and its picture, logic netlisting, sweep and report scripts |
+| scripts/ | the array's Magic script and its picture, logic netlisting, the flow script, sweep, plot and report scripts |
 | sweeps/, crossings/ | configurations of the sweeps outside CI |
-| keesar/ | Python product code: code values and levels measurement, production trim, the command benches |
+| keesar/ | Python product code: code values and levels measurement, production trim, the error-and-noise model and its records, the command benches |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/, docs/ | design review findings, the layout picture, design failures |
+| doc/, docs/ | the datasheet and its curves, design review findings, the layout picture, design failures |
 | runs/ | recorded results of sweeps and sign-off runs |
 
 Files typed out by a script say so in their first lines and name it: cells/keesar_cdac.spice
