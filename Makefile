@@ -25,8 +25,10 @@ signoff: signoff-array signoff-converter
 signoff-array: layout
 	signoff run signoff/keesar_cdac.toml
 
+# Four runs at a time: the model bench runs five decks at once, and three corners of it beside
+# the power bench came close to the machine's memory; at eight the power deck was killed.
 signoff-converter: logic layout
-	signoff run signoff/keesar.toml
+	signoff run -j 4 signoff/keesar.toml
 
 test: pytest signoff
 

@@ -93,7 +93,7 @@ def held_levels(values, changes):
 
 
 def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
-         stop=None, measures=(), enable=None, starts=None, sine=None):
+         stop=None, measures=(), enable=None, starts=None, sine=None, saves=()):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
@@ -101,6 +101,7 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
     gives its PWL points (ns, level); `starts` then gives the time each
     conversion opens, which is start_ns(k) when EN stays high. With `sine`,
     a Sine, the input runs as that sine from time zero and input_lsb is unused.
+    Only the code pins are kept, and the vectors in `saves` that `measures` read.
     """
     count = len(conversions)
     vcm = setup["vcm"]
@@ -154,11 +155,14 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
         lines += macro_parts(pins.split())
     else:
         lines += ["", "* the macro", f"Xadc {pins} keesar_adc"]
-    # KLU takes an eighth off the default solver's time on the whole converter, with the same codes
+    # KLU takes an eighth off the default solver's time on the whole converter, with the same codes.
+    # Keeping every node costs a few GB a deck, more than parallel decks can share.
+    kept = ["v(done)", "v(sign)"] + [f"v(mag{bit})" for bit in range(9)] + list(saves)
     lines += ["",
               ".control",
               "set num_threads=1",
-              "option klu"]
+              "option klu",
+              "save " + " ".join(kept)]
     lines += [f"tran 1n {stop or starts[-1] + 15 * PERIOD_NS:.3f}n"]
     lines += list(measures)
     for index, start in enumerate(starts):

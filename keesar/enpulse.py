@@ -100,7 +100,7 @@ def simulate(setup, folder):
     waves = ["set wr_singlescale", "set wr_vecnames",
              f"wrdata {WAVES} " + " ".join(PROBES.values())]
     text = converter.deck(setup, conversions, title="EN pulse", enable=enable, starts=starts,
-                          measures=waves)
+                          measures=waves, saves=list(PROBES.values()))
     output = run_batch(text, "en_pulse", folder)
     names = [f"{node}_{index}" for index in range(len(conversions))
              for node in ["done", "sign"] + [f"mag{b}" for b in range(9)]]

@@ -233,16 +233,17 @@ def main():
               for side, _ in sides()}
     code_p, code_n = joint_codes(model.error_lsb(arrays["p"]), model.error_lsb(arrays["n"]))
 
-    # the rest of the blocks and the whole converter, side by side
-    decks = [("model_sampler", sampler_deck(setup))]
-    decks += [(f"model_{name}", block_deck(name, setup)) for name in BLOCK_DECKS]
+    # the whole converter's decks first, then the blocks in one more slot
+    decks = []
     sines = {}
     for index in range(SINE_SAMPLES // CONVERSIONS_A_DECK):
         name = f"model_sine_{index}"
         sines[name] = sine_of_deck(index)
         decks.append((name, converter.deck(setup, [(None, code_p, code_n)] * CONVERSIONS_A_DECK,
                                            title=name, sine=sines[name])))
-    outputs = start_batches(decks, folder)
+    decks.append(("model_sampler", sampler_deck(setup)))
+    decks += [(f"model_{name}", block_deck(name, setup)) for name in BLOCK_DECKS]
+    outputs = start_batches(decks, folder, limit=len(sines) + 1)
 
     block_names = {"model_sampler": [f"held_{kind}_{index}" for kind in ("rising", "falling")
                                      for index in range(len(SAMPLE_LEVELS_V))],

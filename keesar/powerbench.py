@@ -33,7 +33,8 @@ def main():
         f"meas tran i_logic_avg avg i(Vvdd_logic) from={begin:.3f}n to={end:.3f}n",
     ]
     text = converter.deck(setup, [(x, 0, 0) for x in inputs], variant="transistors",
-                          split_logic_supply=True, title="power", stop=end, measures=measures)
+                          split_logic_supply=True, title="power", stop=end, measures=measures,
+                          saves=["i(Vvdd)", "i(Vvref_pin)", "i(Vvcm_pin)", "i(Vvdd_logic)"])
     output = run_batch(text, "power", folder)
 
     figures = read_figures(output, ["i_vdd_avg", "i_vref_avg", "i_vcm_avg", "i_logic_avg"])

@@ -8,6 +8,7 @@ import ctypes
 import ctypes.util
 import os
 import subprocess
+import time
 from pathlib import Path
 
 from .figures import BenchOutputError
@@ -49,22 +50,26 @@ def run_batch(deck_text, name, folder=None):
     return start_batches([(name, deck_text)], folder)[name]
 
 
-def start_batches(jobs, folder=None):
-    """Start several decks at once; jobs is a list of (name, deck_text)."""
-    folder = Path(folder) if folder else run_folder()
-    running = []
-    for name, text in jobs:
-        (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT, text=True)
-        running.append((name, process, log))
+def start_batches(jobs, folder=None, limit=None):
+    """Run several decks side by side; jobs is a list of (name, deck_text), started in order.
 
+    At most `limit` run at once (all of them without one). A whole-converter deck holds about
+    1.1 GB, so a bench that starts many of them keeps to a limit.
+    """
+    folder = Path(folder) if folder else run_folder()
+    waiting = list(jobs)
+    running = {}
     outputs = {}
     try:
-        for name, process, log in running:
-            code = process.wait()
-            log.close()
+        while waiting or running:
+            while waiting and (limit is None or len(running) < limit):
+                name, text = waiting.pop(0)
+                (folder / f"{name}.sp").write_text(text)
+                log = open(folder / f"{name}.log", "w")
+                running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                                  stdout=log, stderr=subprocess.STDOUT, text=True), log)
+            name, code = wait_any(running)
+            running.pop(name)[1].close()
             text = (folder / f"{name}.log").read_text()
             if code != 0:
                 raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
@@ -72,12 +77,22 @@ def start_batches(jobs, folder=None):
             outputs[name] = text
     finally:
         # one failed deck voids the batch, so the others are stopped rather than left running
-        for _, process, log in running:
+        for process, log in running.values():
             if process.poll() is None:
                 process.kill()
                 process.wait()
             log.close()
-    return outputs
+    return {name: outputs[name] for name, _ in jobs}
+
+
+def wait_any(running):
+    """(name, exit code) of the first of the running decks to finish."""
+    while True:
+        for name, (process, _) in running.items():
+            code = process.poll()
+            if code is not None:
+                return name, code
+        time.sleep(0.5)
 
 
 class _VectorInfo(ctypes.Structure):
