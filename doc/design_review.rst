@@ -368,8 +368,8 @@ held.
      - model_sndr (model bench at ss_cold); runs/sampler_width.md
    * - R14
      - The plan counted about 60 flip-flops and 2016 um2 of logic. Through the stock flow
-       keesar_sar is 48 flip-flops and 265 cells, 2698 um2 with tap cells, on a 67 x 67 um
-       die, after 17 hold buffers on the inputs timed at zero minimum delay.
+       keesar_sar is 48 flip-flops and 265 cells, 19 of them timing repair buffers, 2698 um2
+       with tap cells, on a 67 x 67 um die.
      - Minor
      - The macro's area estimate in the README takes the flow's die.
      - flow bench (flow_violations, flow_setup_slack, flow_hold_slack)

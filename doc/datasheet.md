@@ -1,0 +1,198 @@
+# KEESAR datasheet
+
+KEESAR is a 10-bit, 1 MS/s fully differential SAR ADC hard macro in SKY130 for image-sensor and
+sensor-hub readout. It samples a 2.4 Vpp differential input on the bottom plates of two binary
+MIM arrays, resolves the sign with nothing switched and then one magnitude bit a clock, so a
+conversion takes 16 clocks of a 16 MHz clock. The output is sign-magnitude with a done flag.
+Each array's MSB has a signed 4-bit trim on pins, set once per part by the production trim, and
+with it the major-carry DNL stays within 0.5 LSB at 1.6 V from -20 to 85 C.
+
+Every figure here names its source: the whole converter on transistors with the drawn array
+extracted and the other blocks as schematics ("extracted array"), a block deck, or the
+error-and-noise model fed by block decks at the same corner ("model"). Unless a line says
+otherwise, figures come from the sign-off run recorded in runs/signoff_2026-12-25b (commit 4083ab8).
+
+## Operating conditions
+
+| Quantity | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.6 | 1.8 | 1.95 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VREF | | 1.2 | | V, from the board through 10 ohm with 100 nF at the pin |
+| VCM | | 0.6 | | V, as VREF |
+| Input, differential | -1.2 | | 1.2 | V about VCM, each pin through 1 kOhm |
+| CLK | | 16 | | MHz, 50 % duty |
+| Conversion rate | | 1 | | MS/s |
+
+One LSB is 2.4 V / 1024 = 2.34 mV differential.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | core supply and ground |
+| VREF, VCM | input | references; VREF draws the switched array charge, VCM the plate resets |
+| VINP, VINN | input | differential input about VCM |
+| CLK | input | conversion clock |
+| RST_N | input | asynchronous reset, active low; clears the sequencer and the code |
+| EN | input | enable; synchronised by two flip-flops that EN low clears at once |
+| TRIMP[3:0], TRIMN[3:0] | input | signed two's complement trim of each array's MSB, 1/8 LSB a step (-8 to +7) |
+| SIGN | output | 1 for a negative input |
+| MAG[8:0] | output | magnitude; the code stands for (-1)^SIGN x (MAG + 1/2) LSB |
+| DONE | output | high for one clock when a new code is out |
+
+## Timing
+
+A conversion is 16 clocks. Cycle k starts at the k-th rising edge of CLK.
+
+| Cycle | What happens |
+|---|---|
+| 0-2 | the bottom plates track the input; the top plates sit at VCM |
+| 2.5 | the falling edge opens the top-plate switches: the input is held |
+| 3 | the bottom plates go to VCM; the sign is decided at 3.5 |
+| 4-12 | each rising edge moves the next capacitor (C8 at 4 ... C0 at 12), each falling edge strobes the comparator |
+| 13 | SIGN and MAG change, DONE is high for this clock |
+| 13-15 | idle, every plate at VCM |
+
+Read the code on the rising edge that ends cycle 13, or any time until cycle 13 of the next
+conversion. TRIMP and TRIMN are registered at the rising edge that starts cycle 0 and held for
+that conversion, so a new trim word takes effect at the next conversion that starts after it.
+
+The held input is the input pins' voltage a little before the SAMPE edge, because each pin
+charges its array through the 1 kOhm source, the track gates and the top-plate switch. The
+model bench measures that delay on the P side through a whole sampling window:
+
+| Corner | Delay of the held input before the falling edge of cycle 2 |
+|---|---|
+| tt, 1.8 V, 27 C | 5.2 ns from 0.05 to 0.7 V on a pin, rising to 5.7 ns at 1.05 to 1.15 V |
+| ss, 1.6 V, -20 C | 7.8 ns at 0.05 to 0.7 V on a pin, 14.8 ns at 0.875 V, 8.3 ns at 1.15 V |
+| ff, 1.95 V, 85 C | 4.4 to 4.9 ns |
+
+Near 0.88 V on a pin at ss, -20 C and 1.6 V both gates of each track switch are at threshold,
+which is where the delay peaks. For a slow input the delay is a plain time shift; near Nyquist
+its change with level is what limits the SNDR at that corner (below).
+
+EN low stops the converter at once, whatever the clock: the bias turns off, every plate goes to
+VCM, DONE goes low and the conversion under way is dropped. SIGN and MAG keep the last code.
+After EN rises, the first conversion starts at the fourth rising edge, so the bias has two
+whole clocks to settle before the input is held, and the first code is a whole one. If EN falls
+during cycle 13, SIGN and MAG may already carry the new code while DONE is cut short, so take a
+code only with DONE. RST_N low clears the code as well.
+
+## Production trim
+
+Each array's MSB error against the rest of its array, e = (C8 - (C7 + ... + C0)) / C0 in LSB,
+shifts every threshold of both signs, and the major-carry DNL is e_P + e_N. The trim is found
+once per part at 27 C and 1.8 V: a short array bench measures both errors, the pair of codes
+that cancels their sum best is applied, the errors are measured again, and one code steps once
+if the residue is above 1/16 LSB. The codes are then held on TRIMP and TRIMN. A code t adds t/8
+LSB to its own array's C8. Offset and gain error are reported and never trimmed.
+
+## Performance
+
+All from the sign-off run. "Extracted array" means the whole converter on transistors, with
+both arrays extracted from the drawing and every other block its schematic.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Six static levels within +-480 LSB, worst error after endpoint fit and trim (LSB) | 0 | 0 | 0 | 1 at tt, 2 at every corner | extracted array |
+| Offset, endpoint fit (LSB) | 0 | 0 | 0 | reported | extracted array |
+| Gain error, endpoint fit (%) | 0 | 0 | 0 | reported | extracted array |
+| Major-carry DNL after trim, worst of 20 mismatch seeds at 1.6 V (LSB) | 0.063 | 0.073 | 0.072 | 0.5 | extracted array, short array bench |
+| Major-carry DNL before trim, the same seeds (LSB) | 0.125 | 0.125 | 0.130 | 0.5 (stretch) | extracted array, short array bench |
+| MSB step error after one clock (LSB) | | 0.00034 | | 0.25 at ss_cold | extracted array and switch boxes |
+| Model against the transistors, eight-sample sine (LSB) | 1 | 1 | 1 | 1 | model and extracted array |
+| SNDR, 497.8 kHz at 500 LSB (dB) | 60.9 | 49.6 | 61.1 | 57 (stretch) | model |
+| ENOB from that SNDR | 9.82 | 7.94 | 9.85 | | model |
+| DNL, worst code, nominal arrays (LSB) | 0.031 | 0.031 | 0.047 | | model |
+| INL, worst code, nominal arrays (LSB) | 0.047 | 0.031 | 0.062 | | model |
+| Comparator decision time at 0.5 LSB (ns) | 0.82 | 1.37 | 0.58 | | comparator deck |
+
+The converter's own arrays draw no mismatch in the levels and model rows, so their offset and
+gain error read zero and the trim codes are 0. With the combined models' mismatch, the
+comparator's threshold has a sigma of 3.5 mV (1.5 LSB) over 20 seeds at tt
+(runs/comparator_offset.md), and that is the offset an integrator should expect: it is reported,
+never trimmed. The trim bench's figures use the kit's combined models, which draw the MIM at
+0.47 %um. With the MIM at the kit's per-device 2.8 %um the major-carry DNL reached 0.52 to
+0.56 LSB before trim and at most 0.096 LSB after it (runs/mismatch_sweep.md, an earlier commit).
+
+The SNDR at ss_cold misses the stretch row: near 0.88 V on a pin the track switches' delay
+doubles, which bends a fast input (see Timing). The error follows the input's slope, so it
+shrinks in proportion at lower input frequencies.
+
+## Current
+
+At tt, 1.8 V, 27 C and 1 MS/s on a mid-scale sine, averaged over whole conversions, with the
+logic synthesised to sky130_fd_sc_hd and simulated as transistors on a supply of its own
+(extracted array, other blocks schematic):
+
+| Supply | Current (uA) |
+|---|---|
+| VDD, analog | 29.354 |
+| VDD, logic | 23.599 |
+| VREF, at the pin | 2.951 |
+| Total counted by the specification (VDD and VREF) | 55.903 (limit 100) |
+| VCM, at the pin (not counted) | 0.756 |
+
+At ss_cold and ff_hot the same bench gave 40.7 and 77.8 uA in all, on the schematic arrays of
+an earlier commit (runs/power_corners.md). EN low turns the comparator's bias off.
+
+## Noise
+
+A .noise estimate on the schematic blocks with the extracted array, since ngspice has no
+periodic noise analysis: the comparator's input noise with its latch in reset, and the kT/C of
+one array in track, both referred to the input.
+
+| Corner | Comparator (LSB rms) | kT/C (LSB rms) | Total (LSB rms) | Limit |
+|---|---|---|---|---|
+| tt | 0.083 | 0.027 | 0.087 | 0.3 |
+| ss_cold | 0.080 | 0.024 | 0.084 | 0.3 |
+| ff_hot | 0.093 | 0.032 | 0.099 | 0.3 |
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| One capacitor array, keesar_cdac | 6868 um2 (75.2 x 91.4 um), used twice | the drawing, signoff's LVS check |
+| SAR logic, routed | 67.06 x 67.06 um = 4497 um2, 265 cells (48 flip-flops) | the stock flow, flow bench |
+| Switch boxes, samplers, comparator | about 4000 um2 | estimate, not drawn |
+| Macro | about 0.027 mm2 | the above and a fifth more for routing |
+
+## Curves
+
+![DNL and INL from the model at the three corners](keesar_dnl_inl.png)
+
+DNL and INL of the model on a full-code ramp, noiseless, with the production trim applied and the
+arrays as drawn and extracted with no mismatch. The few hundredths of an LSB are the ramp's
+step (1/64 LSB) and the extracted array's own MSB error of about -0.013 LSB a side.
+
+![Spectrum of the model near Nyquist at tt and ss_cold](keesar_spectrum.png)
+
+The model's spectrum of 4096 conversions of a 497.8 kHz sine at 500 LSB (-0.2 dBFS), with kT/C
+and comparator noise drawn from a fixed seed. The harmonics fold back towards Nyquist. At tt
+the largest spur is 72.7 dB below full scale; at ss_cold the level-dependent tracking delay
+raises it to 53.0 dB below.
+
+![MSB step at ss_cold on the extracted array](keesar_msb_settling.png)
+
+C8 steps from VCM to VREF on the P array and to VSS on the N array at ss, 1.6 V, -20 C,
+through its switch boxes and the board's reference pins (the settle deck, rerun by
+`make datasheet-plots` to write the waveform). The comparator strobes half a clock after the
+step; the specification's limit is read at one clock.
+
+![The drawn capacitor array](keesar_cdac_layout.png)
+
+The array is one cell, drawn by scripts/keesar_cdac.tcl in Magic and placed twice: 256 units on
+a common-centroid 16 x 16 grid, the trim and coupling capacitors in two rows above it, a ring
+of dummies at VCM and a metal2 shield at VCM under the bottom-plate tracks.
+
+## What is not covered
+
+- The converter's arrays carry no mismatch in the whole-converter rows; mismatch is in the trim
+  bench's short arrays and the comparator's offset runs.
+- Noise is an estimate from .noise; the latch's own noise during regeneration is not in it.
+- Only keesar_cdac is drawn; the switch boxes, samplers, comparator and the macro's top level
+  are schematics with estimated wire loads.
+- The model's SNDR, DNL and INL are the model's; no long transistor record was run.
+- The logic's flow is the stock OpenROAD flow on its own block; its connection to the analog
+  core is not drawn.
