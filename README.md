@@ -162,9 +162,10 @@ schematic blocks, with nothing taken from another bench:
 | comparator input noise and kT/C | benches/noise.sp |
 | the MSB step's residue at the strobe | benches/settle.sp |
 
-The model picks the production trim codes from the weights, and the bench then converts an
-eight-sample sine (three cycles in eight conversions at 500 LSB) on the whole converter, four
-decks of two conversions side by side, with the same codes. The model is noiseless for that
+The bench picks the trim codes from the weights' C8 errors by the production trim's rule
+(keesar/trim.py), and then converts an eight-sample sine (three cycles in eight conversions at
+500 LSB) on the whole converter, four decks of two conversions side by side, with the same
+codes. The model is noiseless for that
 comparison, since ngspice's transient is. The same model then runs the records that are too long
 for transistors: a coherent 4096-sample record at 497.8 kHz with kT/C and comparator noise from
 a fixed seed, and a full-code ramp of static levels at 64 steps an LSB for DNL and INL.
