@@ -160,6 +160,9 @@ one array in track, both referred to the input.
 
 ## Curves
 
+The curves are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the model
+records of runs/signoff_2026-12-25b and from the settle deck at ss_cold.
+
 ![DNL and INL from the model at the three corners](keesar_dnl_inl.png)
 
 DNL and INL of the model on a full-code ramp, noiseless, with the production trim applied and the
