@@ -13,6 +13,7 @@ the comparator's input noise to each decision, and a step's settling residue at 
 is taken off the difference the comparator sees.
 """
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -93,13 +94,8 @@ def sample_error_v(rising_v, falling_v, vcm, gain):
     return -((rising_v + falling_v) / 2 - vcm) / gain
 
 
-def blocks_from_figures(figures, vref, vcm, sample_levels_v, sample_slope_v_per_ns):
-    """Blocks from the block decks' printed figures.
-
-    Names: weight_{p,n}{8..0} and trim_weight_{p,n}{3..0} (array deck), held_rising_{i} and
-    held_falling_{i} for each pin level (sampler deck), offset_mv (comparator deck),
-    comparator_noise_uv and ktc_lsb (noise deck), error_half_lsb and step_lsb (settle deck).
-    """
+def arrays_from_figures(figures):
+    """Both arrays from the array deck's weight_{p,n}{8..0} and trim_weight_{p,n}{3..0}."""
     sides = {}
     for side in ("p", "n"):
         weights = tuple(finite(figures, f"weight_{side}{bit}") for bit in range(MAG_BITS - 1, -1, -1))
@@ -107,6 +103,30 @@ def blocks_from_figures(figures, vref, vcm, sample_levels_v, sample_slope_v_per_
         if min(weights) <= 0:
             raise ModelError(f"array {side}: a capacitor's weight is not positive: {weights}")
         sides[side] = Array(weights, trims)
+    return sides
+
+
+def saved(blocks):
+    """Blocks as plain lists and numbers, for a JSON record."""
+    return dataclasses.asdict(blocks)
+
+
+def from_saved(fields):
+    """Blocks back from what saved() gave, once through JSON."""
+    fields = dict(fields)
+    for side in ("p", "n"):
+        fields[side] = Array(tuple(fields[side]["weights"]), tuple(fields[side]["trims"]))
+    return Blocks(**{key: tuple(value) if isinstance(value, list) else value for key, value in fields.items()})
+
+
+def blocks_from_figures(figures, vref, vcm, sample_levels_v, sample_slope_v_per_ns):
+    """Blocks from the block decks' printed figures.
+
+    Names: weight_{p,n}{8..0} and trim_weight_{p,n}{3..0} (array deck), held_rising_{i} and
+    held_falling_{i} for each pin level (sampler deck), offset_mv (comparator deck),
+    comparator_noise_uv and ktc_lsb (noise deck), error_half_lsb and step_lsb (settle deck).
+    """
+    sides = arrays_from_figures(figures)
 
     # the sampler deck runs the P side
     held = [(finite(figures, f"held_rising_{index}"), finite(figures, f"held_falling_{index}"))

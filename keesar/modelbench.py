@@ -54,16 +54,17 @@ def trims(side):
     return " ".join(f"tb{side}{bit}" for bit in range(3, -1, -1))
 
 
-def route_loads():
-    """The core's estimated routes on the top plates and coupling nodes, as bench lines."""
+def route_loads(wanted="pn"):
+    """The core's estimated routes on the top plates and coupling nodes of the wanted sides, as bench lines."""
     lines = []
     for line in benchenv.cell_file("keesar_core").read_text().splitlines():
         match = re.match(r"^Cw_(top|x)([pn])\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
         if match:
             kind, side, _, other, value = match.groups()
             other = "0" if other == "VSS" else other.lower()
-            lines.append(f"Cw_{kind}{side} {kind}{side} {other} {value}")
-    if len(lines) != 4:
+            if side in wanted:
+                lines.append(f"Cw_{kind}{side} {kind}{side} {other} {value}")
+    if len(lines) != 2 * len(wanted):
         raise benchenv.BenchSetupError("keesar_core no longer has one route load on each TOP and X")
     return lines
 
@@ -168,7 +169,7 @@ def sampler_deck(setup):
               "Xcomp topp vcm strobe en dec decb vdd 0 keesar_comparator",
               ".nodeset v(dec)=0 v(decb)={vdd}",
               ""]
-    lines += ["* estimated routes of the core"] + [line for line in route_loads() if line.split()[0][-1] == "p"]
+    lines += ["* estimated routes of the core"] + route_loads("p")
     lines += ["",
               ".control",
               "set num_threads=1",
@@ -228,9 +229,7 @@ def main():
              for kind, top in (("weight", 8), ("trim_weight", 3)) for bit in range(top, -1, -1)]
     output = start_batches([("model_array", array_deck(setup))], folder)["model_array"]
     figures.update(read_figures(output, names))
-    arrays = {side: model.Array(tuple(figures[f"weight_{side}{bit}"] for bit in range(8, -1, -1)),
-                                tuple(figures[f"trim_weight_{side}{bit}"] for bit in range(3, -1, -1)))
-              for side, _ in sides()}
+    arrays = model.arrays_from_figures(figures)
     code_p, code_n = joint_codes(model.error_lsb(arrays["p"]), model.error_lsb(arrays["n"]))
 
     # the whole converter's decks first, then the blocks in one more slot
@@ -257,9 +256,9 @@ def main():
 
     # transistors against the model, sample by sample
     rows = []
+    edges = [converter.sampe_edge_ns(converter.start_ns(index)) for index in range(CONVERSIONS_A_DECK)]
     for name, sine in sines.items():
         codes = converter.read_codes(outputs[name], CONVERSIONS_A_DECK, setup["vdd"])
-        edges = [converter.sampe_edge_ns(converter.start_ns(index)) for index in range(CONVERSIONS_A_DECK)]
         held = model.sampled(blocks, lambda t, sine=sine: sine.at(t) * model.LSB_V, edges)
         sign, mag = model.convert(blocks, held, code_p, code_n)
         for (_, _, value), modelled, x in zip(codes, model.values(sign, mag), held):
@@ -331,8 +330,7 @@ def report(setup, blocks, code_p, code_n, rows, folder):
 
     # the blocks and the codes for the datasheet's curves
     saved = {"corner": setup["name"], "trim_p": code_p, "trim_n": code_n,
-             "blocks": {"p": vars(blocks.p), "n": vars(blocks.n),
-                        **{key: value for key, value in vars(blocks).items() if key not in ("p", "n")}},
+             "blocks": model.saved(blocks),
              "samples": [{"input_lsb": x, "transistors_lsb": t, "model_lsb": m} for x, t, m in rows]}
     (folder / "model.json").write_text(json.dumps(saved, indent=1) + "\n")
 

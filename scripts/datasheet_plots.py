@@ -28,15 +28,6 @@ CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.6 V, -20 C", "ff_hot": "ff
 SIZE = (6.4, 3.6)
 
 
-def blocks_of(saved):
-    """Blocks as the model bench saved them."""
-    fields = dict(saved["blocks"])
-    for side in ("p", "n"):
-        fields[side] = model.Array(tuple(fields[side]["weights"]), tuple(fields[side]["trims"]))
-    return model.Blocks(**{key: tuple(value) if isinstance(value, list) else value
-                           for key, value in fields.items()})
-
-
 def load(run):
     found = {}
     for corner in CORNERS:
@@ -44,7 +35,7 @@ def load(run):
         if not path.is_file():
             raise SystemExit(f"missing {path}")
         saved = json.loads(path.read_text())
-        found[corner] = (blocks_of(saved), saved["trim_p"], saved["trim_n"])
+        found[corner] = (model.from_saved(saved["blocks"]), saved["trim_p"], saved["trim_n"])
     return found
 
 

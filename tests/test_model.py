@@ -195,3 +195,9 @@ def test_spectrum_is_read_against_full_scale():
     spectrum = records.spectrum_dbfs(half)
     assert spectrum[2039 - 1] == pytest.approx(-6.02, abs=0.01)
     assert np.delete(spectrum, 2039 - 1).max() < -200
+
+
+def test_saved_blocks_come_back_through_json():
+    import json
+    blocks = from_figures(FIGURES)
+    assert model.from_saved(json.loads(json.dumps(model.saved(blocks)))) == blocks
