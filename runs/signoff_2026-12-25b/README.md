@@ -46,3 +46,9 @@ with the same verdicts but took 187.5 CPU-minutes, over the budget of 180. Commi
 killer stopped the power deck, so the converter's configuration ended SIGNOFF FAIL on the
 current row; commit 4083ab8 then ran four at a time and five decks at a time in the model
 bench.
+
+After a tidy-up of the model bench's code (commit c95571b: one reader for the array weights,
+one pair of functions for the saved blocks, decks unchanged), `.ci/run` ran once more in a
+clean clone: exit 0, both configurations SIGNOFF PASS, 26.9 min and 144 CPU-minutes (user
+8483 s and system 182 s). Its table.md and values.csv for both configurations and its three
+model records are byte-identical to the ones recorded here.
