@@ -28,7 +28,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_input_delay -clock STROBE -max 3.0 [get_ports DEC]
 set_input_delay -clock STROBE -min 0.0 [get_ports DEC]
 
-set chip_inputs [get_ports {EN RST_N TRIMP* TRIMN*}]
+set chip_inputs [get_ports {EN RST_N CAL TRIMP* TRIMN*}]
 set_input_delay -clock CLK -max [expr {$chip_share * $period}] $chip_inputs
 set_input_delay -clock CLK -min 0.0 $chip_inputs
 
@@ -38,7 +38,7 @@ set_input_delay -clock CLK -min 0.0 $chip_inputs
 set_false_path -hold -from [get_ports {EN RST_N}]
 
 # code to the chip, over a longer wire
-set code [get_ports {SIGN MAG* DONE}]
+set code [get_ports {SIGN MAG* DONE CAL_DONE}]
 set_output_delay -clock CLK -max [expr {$chip_share * $period}] $code
 set_output_delay -clock CLK -min 0.0 $code
 set_load 0.02 $code

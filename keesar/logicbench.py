@@ -8,7 +8,8 @@ from pathlib import Path
 from .figures import LINE, BenchOutputError, read_figures
 from .spice import root
 
-SOURCES = ["rtl/keesar_sar.sv", "rtl/keesar_adc_model.sv", "tb/keesar_adc_tb.sv"]
+SOURCES = ["rtl/keesar_sar.sv", "rtl/keesar_adc_model.sv", "tb/keesar_cal_case.sv",
+           "tb/keesar_adc_tb.sv"]
 FIGURES = ["failures", "unknown_outputs"]
 # Icarus starts these lines for $error and $fatal
 ERROR_MARKS = ("ERROR:", "FATAL:")
@@ -19,7 +20,7 @@ class LogicBenchError(RuntimeError):
 
 
 def run_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR", root() / "build" / "logic_bench"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", root() / "build" / "logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

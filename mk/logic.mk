@@ -7,6 +7,7 @@ LOGIC_LIBERTY := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_SCRIPT := scripts/logic_spice.py
 
 LOGIC_OUTPUTS := $(LOGIC_BUILD)/keesar_sar_cosim.vvp \
+                 $(LOGIC_BUILD)/keesar_sar_cosim_k1.vvp \
                  $(LOGIC_BUILD)/keesar_logic_cells.spice \
                  $(LOGIC_BUILD)/keesar_logic_tr.spice
 
@@ -21,9 +22,13 @@ $(LOGIC_SPICE_KIT) $(LOGIC_LIBERTY):
 	@echo "missing $@: set PDK_ROOT to the directory that holds sky130A" >&2
 	@false
 
-# Icarus object for d_cosim
+# Icarus objects for d_cosim: the macro's logic, and the same with one frame for each side and
+# polarity of a calibration (K = 1), which the calibration bench runs to fit CI's time
 $(LOGIC_BUILD)/keesar_sar_cosim.vvp: rtl/keesar_sar_cosim.sv rtl/keesar_sar.sv | $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
+
+$(LOGIC_BUILD)/keesar_sar_cosim_k1.vvp: rtl/keesar_sar_cosim.sv rtl/keesar_sar.sv | $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -Pkeesar_sar_cosim.K=1 -o $@ $^
 
 # kit buffers of the cosimulated cell
 $(LOGIC_BUILD)/keesar_logic_cells.spice: cells/keesar_logic.spice $(LOGIC_SCRIPT) $(LOGIC_SPICE_KIT) | $(LOGIC_BUILD)

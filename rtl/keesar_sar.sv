@@ -5,13 +5,21 @@
 // every plate at VCM. EN reaches the sequencer through a two-flop synchronizer that any EN-low
 // pulse clears at once, and its output (BIASEN) both enables the comparator bias and releases
 // the sequencer, which then runs a whole idle period with EN high before it starts at cycle 0.
+// With CAL high at a frame's start the frame belongs to the on-chip trim search instead: each of
+// 4K frames flips one array's C8 against the rest and nulls the step with a successive
+// approximation on the other array's C4 to C1 and trim caps, and a last frame turns the summed
+// results into both trim codes, which come out on MAG[7:0] with CAL_DONE.
 
 `timescale 1ns / 1ps
 
-module keesar_sar (
+module keesar_sar #(
+    // frames averaged for each side and polarity; a power of two
+    parameter int K = 4
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       EN,
+    input  logic       CAL,
     input  logic [3:0] TRIMP,
     input  logic [3:0] TRIMN,
     input  logic       DEC,
@@ -29,13 +37,25 @@ module keesar_sar (
     output logic [3:0] TDNN,
     output logic       SIGN,
     output logic [8:0] MAG,
-    output logic       DONE
+    output logic       DONE,
+    output logic       CAL_DONE
 );
 
     // The sequencer waits in cycle 14 while disabled. Released by the second synchronizer edge,
     // it counts 15 and 0 on the next two, so cycle 0 comes at the fourth edge with EN high and
     // BIASEN has been high for two whole cycles when sampling starts.
     localparam logic [3:0] PARK = 4'd14;
+
+    // Calibration frames 0 ... 4K-1 measure (P,+), (P,-), (N,+), (N,-) in turn; frame 4K turns
+    // the sums into codes. A result r is in 1/16 LSB, at most 271 in size.
+    localparam int LOG2K = $clog2(K);
+    localparam int FRAME_BITS = LOG2K + 3;
+    localparam int SUM_BITS = LOG2K + 11;
+    localparam logic [FRAME_BITS-1:0] LAST_FRAME = FRAME_BITS'(4 * K - 1);
+    localparam logic [FRAME_BITS-1:0] RESULT_FRAME = FRAME_BITS'(4 * K);
+
+    if (K != (1 << LOG2K))
+        $error("K must be a power of two");
 
     logic       armed_n;
     logic       en_meta;
@@ -50,6 +70,38 @@ module keesar_sar (
     logic [3:0] trim_n;
     logic       c8_up;
     logic       c8_down;
+    logic [3:0] trim_up_p;
+    logic [3:0] trim_down_p;
+    logic [3:0] trim_up_n;
+    logic [3:0] trim_down_n;
+
+    logic                        calibrating;
+    logic [FRAME_BITS-1:0]       frame;
+    logic                        calibrating_next;
+    logic [FRAME_BITS-1:0]       frame_next;
+    logic                        measuring_next;
+    logic                        result_frame;
+    logic                        measure_n;
+    logic                        negative;
+    logic                        c8_high;
+    logic                        follow_up;
+    logic [3:0]                  probe_up_p;
+    logic [3:0]                  probe_down_p;
+    logic [3:0]                  probe_up_n;
+    logic [3:0]                  probe_down_n;
+    logic [7:0]                  probe_weight;
+    logic signed [10:0]          result;
+    logic signed [SUM_BITS-1:0]  count_p;
+    logic signed [SUM_BITS-1:0]  count_n;
+    logic signed [SUM_BITS-1:0]  count_measured;
+    logic signed [SUM_BITS-1:0]  count_next;
+    logic signed [3:0]           code_p;
+    logic signed [3:0]           code_n;
+    logic                        codes_ready;
+    logic signed [SUM_BITS:0]    count_total;
+    logic signed [4:0]           target;
+    logic signed [5:0]           code_total;
+    logic signed [SUM_BITS+1:0]  residue_lead;
 
     // Enable synchronizer
     // EN or RST_N low clears both flops without a clock, so no pulse between edges is missed.
@@ -87,10 +139,12 @@ module keesar_sar (
             strobe_window <= 1'b0;
             trim_active   <= 1'b0;
         end else begin
-            SAMP          <= upcoming <= 4'd2;
-            sample_top    <= upcoming <= 4'd2 || upcoming >= 4'd13;
-            strobe_window <= upcoming >= 4'd3 && upcoming <= 4'd12;
-            trim_active   <= upcoming >= 4'd4 && upcoming <= 4'd12;
+            SAMP          <= upcoming <= 4'd2 && !calibrating_next;
+            sample_top    <= upcoming <= 4'd2 || upcoming >= 4'd13
+                             || calibrating_next && !measuring_next;
+            strobe_window <= upcoming >= 4'd3 && upcoming <= 4'd12
+                             && (measuring_next || !calibrating_next);
+            trim_active   <= upcoming >= 4'd4 && upcoming <= 4'd12 && !calibrating_next;
         end
     end
 
@@ -100,7 +154,7 @@ module keesar_sar (
         if (!enabled)
             sample_top_late <= 1'b1;
         else
-            sample_top_late <= cycle != 4'd2;
+            sample_top_late <= cycle != 4'd2 || result_frame;
     end
 
     assign SAMPE = sample_top & sample_top_late;
@@ -110,26 +164,116 @@ module keesar_sar (
     // A cleared enable can cut a strobe short, but that conversion is dropped anyway.
     assign STROBE = strobe_window & ~CLK;
 
-    // P-side plate drivers
+    // Calibration frame of the next cycle
+    // CAL is read like the trim words, at the edge that opens a frame.
+    always_comb begin
+        if (upcoming == 4'd0) begin
+            calibrating_next = CAL;
+            frame_next = CAL && calibrating && frame != RESULT_FRAME ? frame + 1'b1 : '0;
+        end else begin
+            calibrating_next = calibrating;
+            frame_next = frame;
+        end
+    end
+
+    assign measuring_next = calibrating_next && frame_next != RESULT_FRAME;
+    assign result_frame = calibrating && frame == RESULT_FRAME;
+    assign measure_n = frame_next[1];
+    assign negative = frame_next[0];
+
+    // The measured array's C8 sits at VREF before the flip for polarity +, after it for -
+    assign c8_high = negative ^ (upcoming <= 4'd2);
+
+    // The measuring array follows the measured one's top plate, so it goes up when DEC says
+    // that P is above N and it is N, or below and it is P.
+    assign follow_up = measure_n ? ~DEC : DEC;
+
+    always_ff @(posedge CLK or negedge enabled) begin
+        if (!enabled) begin
+            calibrating <= 1'b0;
+            frame <= '0;
+        end else begin
+            calibrating <= calibrating_next;
+            frame <= frame_next;
+        end
+    end
+
+    // Plate drivers
+    // In a conversion N mirrors P and BN0 leaves VCM only for sampling. In a calibration frame
+    // the measured array is in state A until cycle 3 and in state B up to cycle 13, while the
+    // other array moves C4 ... C1 (edges 4 to 7) and its trim caps 3 ... 0 (edges 8 to 11).
     always_ff @(posedge CLK or negedge enabled) begin
         if (!enabled) begin
             UPP <= '0;
             DNP <= '0;
-        end else if (upcoming <= 4'd2) begin
-            UPP <= '1;
-            DNP <= '1;
-        end else if (upcoming == 4'd3 || upcoming >= 4'd13) begin
+            UPN <= '0;
+            DNN <= '0;
+            probe_up_p <= '0;
+            probe_down_p <= '0;
+            probe_up_n <= '0;
+            probe_down_n <= '0;
+        end else if (!calibrating_next) begin
+            probe_up_p <= '0;
+            probe_down_p <= '0;
+            probe_up_n <= '0;
+            probe_down_n <= '0;
+            if (upcoming <= 4'd2) begin
+                UPP <= '1;
+                DNP <= '1;
+                UPN <= '1;
+                DNN <= '1;
+            end else if (upcoming == 4'd3 || upcoming >= 4'd13) begin
+                UPP <= '0;
+                DNP <= '0;
+                UPN <= '0;
+                DNN <= '0;
+            end else begin
+                UPP[4'd12 - upcoming] <= ~DEC;
+                DNP[4'd12 - upcoming] <= DEC;
+                if (upcoming != 4'd12) begin
+                    UPN[4'd12 - upcoming] <= DEC;
+                    DNN[4'd12 - upcoming] <= ~DEC;
+                end
+            end
+        end else if (!measuring_next || upcoming >= 4'd13) begin
             UPP <= '0;
             DNP <= '0;
-        end else begin
-            UPP[4'd12 - upcoming] <= ~DEC;
-            DNP[4'd12 - upcoming] <= DEC;
+            UPN <= '0;
+            DNN <= '0;
+            probe_up_p <= '0;
+            probe_down_p <= '0;
+            probe_up_n <= '0;
+            probe_down_n <= '0;
+        end else if (upcoming <= 4'd3) begin
+            if (measure_n) begin
+                UPP <= '0;
+                DNP <= '0;
+                UPN <= {c8_high, {8{~c8_high}}};
+                DNN <= {~c8_high, {8{c8_high}}};
+            end else begin
+                UPP <= {c8_high, {8{~c8_high}}};
+                DNP <= {~c8_high, {8{c8_high}}};
+                UPN <= '0;
+                DNN <= '0;
+            end
+        end else if (upcoming <= 4'd7) begin
+            if (measure_n) begin
+                UPP[4'd8 - upcoming] <= follow_up;
+                DNP[4'd8 - upcoming] <= ~follow_up;
+            end else begin
+                UPN[4'd8 - upcoming] <= follow_up;
+                DNN[4'd8 - upcoming] <= ~follow_up;
+            end
+        end else if (upcoming <= 4'd11) begin
+            if (measure_n) begin
+                probe_up_p[4'd11 - upcoming] <= follow_up;
+                probe_down_p[4'd11 - upcoming] <= ~follow_up;
+            end else begin
+                probe_up_n[4'd11 - upcoming] <= follow_up;
+                probe_down_n[4'd11 - upcoming] <= ~follow_up;
+            end
         end
     end
-
-    // N side mirrors P, and BN0 leaves VCM only for sampling
-    assign UPN = {DNP[8:1], SAMP};
-    assign DNN = {UPP[8:1], SAMP};
 
     // Trim word latched as SAMP rises
     always_ff @(posedge CLK or negedge enabled) begin
@@ -142,14 +286,99 @@ module keesar_sar (
         end
     end
 
-    // Trim boxes follow their own C8, bit 3 against it
+    // Trim boxes follow their own C8, bit 3 against it, or take part in a calibration frame's
+    // search as plain weights of 1, 1/2, 1/4 and 1/8 LSB
     assign c8_up   = trim_active & UPP[8];
     assign c8_down = trim_active & DNP[8];
 
-    assign TUPP = {trim_p[3] & c8_down, trim_p[2:0] & {3{c8_up}}};
-    assign TDNP = {trim_p[3] & c8_up,   trim_p[2:0] & {3{c8_down}}};
-    assign TUPN = {trim_n[3] & c8_up,   trim_n[2:0] & {3{c8_down}}};
-    assign TDNN = {trim_n[3] & c8_down, trim_n[2:0] & {3{c8_up}}};
+    assign trim_up_p   = {trim_p[3] & c8_down, trim_p[2:0] & {3{c8_up}}};
+    assign trim_down_p = {trim_p[3] & c8_up,   trim_p[2:0] & {3{c8_down}}};
+    assign trim_up_n   = {trim_n[3] & c8_up,   trim_n[2:0] & {3{c8_down}}};
+    assign trim_down_n = {trim_n[3] & c8_down, trim_n[2:0] & {3{c8_up}}};
+
+    assign TUPP = trim_up_p | probe_up_p;
+    assign TDNP = trim_down_p | probe_down_p;
+    assign TUPN = trim_up_n | probe_up_n;
+    assign TDNN = trim_down_n | probe_down_n;
+
+    // Calibration result
+    // r is the measuring array's own plate movement in 1/16 LSB, positive when its caps went
+    // up: 2 x (+-64 +-32 +-16 +-8 +-8 +-4 +-2 +-1) eighths, and +-1 from the last decision.
+    // A measured array moves its top plate by -2e for polarity + and +2e for -, so
+    // r(-) - r(+) = 4e on both sides and the offset cancels.
+    assign probe_weight = measure_n ? {UPP[4:1], 3'b000} + {4'b0000, probe_up_p}
+                                    : {UPN[4:1], 3'b000} + {4'b0000, probe_up_n};
+    assign result = $signed({1'b0, probe_weight, 2'b00}) + $signed({9'b0, follow_up, 1'b0})
+                    - 11'sd271;
+
+    // Codes
+    // Each count starts at 4K and takes r(+) - r(-) from every pair of frames, so it ends at
+    // 4K - 64K e, and round(-8e) is the count over 8K rounded down, a plain shift. The target
+    // sum rounds e_P + e_N the same way, and the side whose own residue lies furthest the way of
+    // the sum then steps, one code a clock, until the two codes reach it (15 steps at the most).
+    // A side's residue is 64K (e + c/8), so residue_lead is P's less N's.
+    assign count_measured = measure_n ? count_n : count_p;
+    assign count_next = negative ? count_measured - SUM_BITS'(result)
+                                 : count_measured + SUM_BITS'(result);
+
+    function automatic logic signed [3:0] code_of(input logic signed [SUM_BITS-1:0] count);
+        logic signed [SUM_BITS-1:0] code;
+        code = count >>> (LOG2K + 3);
+        if (code > 7)
+            return 4'sd7;
+        else if (code < -8)
+            return -4'sd8;
+        return 4'(code);
+    endfunction
+
+    always_comb begin
+        count_total = (SUM_BITS+1)'(count_p) + (SUM_BITS+1)'(count_n) - (SUM_BITS+1)'(4 * K);
+        count_total = count_total >>> (LOG2K + 3);
+        if (count_total > 14)
+            target = 5'sd14;
+        else if (count_total < -16)
+            target = -5'sd16;
+        else
+            target = 5'(count_total);
+        code_total = 6'(code_p) + 6'(code_n);
+        residue_lead = (SUM_BITS+2)'(count_n) - (SUM_BITS+2)'(count_p)
+                       + ((SUM_BITS+2)'(code_p) - (SUM_BITS+2)'(code_n)) * (SUM_BITS+2)'(8 * K);
+    end
+
+    always_ff @(posedge CLK or negedge enabled) begin
+        if (!enabled) begin
+            count_p <= SUM_BITS'(4 * K);
+            count_n <= SUM_BITS'(4 * K);
+            code_p <= '0;
+            code_n <= '0;
+            codes_ready <= 1'b0;
+        end else if (upcoming == 4'd0 && frame_next == '0) begin
+            count_p <= SUM_BITS'(4 * K);
+            count_n <= SUM_BITS'(4 * K);
+            code_p <= '0;
+            code_n <= '0;
+            codes_ready <= 1'b0;
+        end else if (measuring_next && upcoming == 4'd12) begin
+            if (measure_n)
+                count_n <= count_next;
+            else
+                count_p <= count_next;
+        end else if (measuring_next && upcoming == 4'd13 && frame == LAST_FRAME) begin
+            code_p <= code_of(count_p);
+            code_n <= code_of(count_n);
+            codes_ready <= 1'b1;
+        end else if (codes_ready && code_total > 6'(target)) begin
+            if (code_p != -4'sd8 && (code_n == -4'sd8 || residue_lead >= 0))
+                code_p <= code_p - 4'sd1;
+            else
+                code_n <= code_n - 4'sd1;
+        end else if (codes_ready && code_total < 6'(target)) begin
+            if (code_p != 4'sd7 && (code_n == 4'sd7 || residue_lead <= 0))
+                code_p <= code_p + 4'sd1;
+            else
+                code_n <= code_n + 4'sd1;
+        end
+    end
 
     // Output code
     // DNP[8] holds the sign decision and DNP[k-1] the decision taken after C_k switched.
@@ -159,9 +388,12 @@ module keesar_sar (
         if (!RST_N) begin
             SIGN <= 1'b0;
             MAG  <= '0;
-        end else if (enabled && cycle == 4'd12) begin
+        end else if (enabled && cycle == 4'd12 && !calibrating) begin
             SIGN <= DNP[8];
             MAG  <= {DNP[7:0] ~^ {8{DNP[8]}}, DEC ~^ DNP[8]};
+        end else if (enabled && cycle == 4'd12 && result_frame) begin
+            SIGN <= 1'b0;
+            MAG  <= {1'b0, code_p, code_n};
         end
     end
 
@@ -169,10 +401,13 @@ module keesar_sar (
     // during cycle 13 cuts DONE short after a complete code, and a reader that samples DONE on
     // rising edges never sees it, just as for a dropped conversion.
     always_ff @(posedge CLK or negedge enabled) begin
-        if (!enabled)
+        if (!enabled) begin
             DONE <= 1'b0;
-        else
-            DONE <= cycle == 4'd12;
+            CAL_DONE <= 1'b0;
+        end else begin
+            DONE <= cycle == 4'd12 && !calibrating;
+            CAL_DONE <= cycle == 4'd12 && result_frame;
+        end
     end
 
 endmodule

@@ -8,12 +8,12 @@ import re
 import sys
 from pathlib import Path
 
-INPUTS = (["CLK", "RST_N", "EN"] + [f"TRIMP{i}" for i in range(3, -1, -1)]
+INPUTS = (["CLK", "RST_N", "EN", "CAL"] + [f"TRIMP{i}" for i in range(3, -1, -1)]
           + [f"TRIMN{i}" for i in range(3, -1, -1)] + ["DEC"])
 CONTROLS = (["BIASEN", "SAMP", "SAMPE", "STROBE"]
             + [f"{name}{i}" for name in ("UPP", "DNP", "UPN", "DNN") for i in range(8, -1, -1)]
             + [f"{name}{i}" for name in ("TUPP", "TDNP", "TUPN", "TDNN") for i in range(3, -1, -1)])
-CODE = ["SIGN"] + [f"MAG{i}" for i in range(8, -1, -1)] + ["DONE"]
+CODE = ["SIGN"] + [f"MAG{i}" for i in range(8, -1, -1)] + ["DONE", "CAL_DONE"]
 PORTS = INPUTS + CONTROLS + CODE + ["VDD", "VSS"]
 
 KIT = "sky130_fd_sc_hd__"
@@ -215,8 +215,12 @@ def transistor_netlist(netlist_json, kit):
                 nodes.append(f"open_{index}_{kit_pin}")
         cell_lines.append(f"Xcell_{index} {' '.join(nodes)} {kind}")
 
+    # Yosys keeps some named wires that no cell touches after optimisation; a wire load on
+    # such a net would float it.
+    touched = {node for line in cell_lines + buffer_lines(lambda port: names[control_bits[port]])
+               for node in line.split()[1:-1]}
     internal = sorted({name for name in names.values()
-                       if name not in PORTS and name not in ("VDD", "VSS")})
+                       if name in touched and name not in PORTS and name not in ("VDD", "VSS")})
     buffers = buffer_lines(lambda port: names[control_bits[port]])
     used |= cells_used("\n".join(buffers)) | {f"{KIT}clkbuf_4", f"{KIT}buf_2"}
 

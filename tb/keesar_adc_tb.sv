@@ -4,6 +4,8 @@
 
 module keesar_adc_tb;
 
+    import keesar_cal_reference::*;
+
     localparam real PERIOD = 62.5;
     localparam real HALF = PERIOD / 2.0;
     localparam real FIRST_EDGE = 10.0;
@@ -16,10 +18,12 @@ module keesar_adc_tb;
     localparam real TOLERANCE = 0.001;
     localparam integer EDGE_LIMIT = 12000;
     localparam integer REPORT_LIMIT = 60;
+    localparam int K = 4;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b1;
     logic       EN = 1'b1;
+    logic       CAL = 1'b0;
     logic [3:0] TRIMP = 4'd0;
     logic [3:0] TRIMN = 4'd0;
     real        VINP = VCM;
@@ -27,8 +31,9 @@ module keesar_adc_tb;
     logic       SIGN;
     logic [8:0] MAG;
     logic       DONE;
+    logic       CAL_DONE;
 
-    keesar_adc_model adc (.*);
+    keesar_adc_model #(.K(K)) adc (.*);
 
     integer failures = 0;
     integer unknown_outputs = 0;
@@ -139,10 +144,26 @@ module keesar_adc_tb;
     integer     dones = 0;
     event       ticked;
 
+    // Expected calibration state
+    // moves[c] is the measuring array's move (1 is up) at the edge that opens cycle c.
+    logic        calibrating = 1'b0;
+    integer      frame = 0;
+    logic [15:0] moves = '0;
+    integer      sum_p = 0;
+    integer      sum_n = 0;
+    logic [7:0]  calibration_codes = '0;
+    integer      cal_dones = 0;
+    integer      calibration_frames = 0;
+    integer      strobes = 0;
+    real         frame_start = -1.0;
+    real         calibration_start = -1.0;
+
     // DONE is counted as a reader sees it, high at a rising edge
     always @(posedge CLK) begin
         if (DONE === 1'b1)
             dones++;
+        if (CAL_DONE === 1'b1)
+            cal_dones++;
         if (EN && RST_N)
             ready++;
         running = ready >= 4;
@@ -150,16 +171,52 @@ module keesar_adc_tb;
         if (running && cycle == 0) begin
             held_trimp = TRIMP;
             held_trimn = TRIMN;
+            frame = CAL && calibrating && frame != 4 * K ? frame + 1 : 0;
+            calibrating = CAL;
+            moves = '0;
+            frame_start = $realtime;
+            if (calibrating) begin
+                calibration_frames++;
+                strobes = 0;
+            end
+            if (calibrating && frame == 0) begin
+                sum_p = 0;
+                sum_n = 0;
+                calibration_start = $realtime;
+            end
         end
-        if (running && cycle == 13)
+        if (running && calibrating && frame < 4 * K && cycle >= 4 && cycle <= 12)
+            take_move();
+        if (running && calibrating && frame == 4 * K - 1 && cycle == 13)
+            calibration_codes = codes(sum_p, sum_n, K);
+        if (running && cycle == 13 && !calibrating)
             {code_sign, code_mag} = {conversion_sign, conversion_mag};
+        if (running && cycle == 13 && calibrating && frame == 4 * K)
+            {code_sign, code_mag} = {2'b00, calibration_codes};
         -> ticked;
         #(SETTLE);
         check_outputs(1'b1);
     end
 
+    // The measuring array follows the measured one's top plate: N goes up when DEC says P is
+    // above N, P when it says P is below. Its result is summed at edge 12.
+    task automatic take_move();
+        checks++;
+        if (adc.DEC !== 1'b0 && adc.DEC !== 1'b1)
+            fail($sformatf("DEC is %b at the edge of cycle %0d of calibration frame %0d", adc.DEC,
+                           cycle, frame));
+        moves[cycle] = frame % 4 >= 2 ? !adc.DEC : adc.DEC;
+        if (cycle == 12)
+            case (frame % 4)
+                0: sum_p -= result(moves);
+                1: sum_p += result(moves);
+                2: sum_n -= result(moves);
+                default: sum_n += result(moves);
+            endcase
+    endtask
+
     always @(negedge CLK) begin
-        if (running && cycle == 2)
+        if (running && cycle == 2 && !calibrating)
             {conversion_sign, conversion_mag} = ideal_code(level, held_trimp, held_trimn);
         #(SETTLE);
         check_outputs(1'b0);
@@ -170,6 +227,8 @@ module keesar_adc_tb;
         logic [3:0] trim_up_p, trim_down_p, trim_up_n, trim_down_n;
         logic       high_p, high_n;
         logic       sampling, idle;
+        logic       samp_wanted, sampe_wanted, strobe_wanted, done_wanted;
+        controls_t  calibration;
 
         sampling = running && cycle <= 2;
         idle = !running || cycle == 3 || cycle >= 13;
@@ -198,10 +257,32 @@ module keesar_adc_tb;
             trim_down_n = {held_trimn[3] & high_n, held_trimn[2:0] & {3{!high_n}}};
         end
 
+        samp_wanted = sampling;
+        sampe_wanted = !running || cycle <= (rising ? 2 : 1) || cycle >= 13;
+        strobe_wanted = !rising && running && cycle >= 3 && cycle <= 12;
+        done_wanted = running && cycle == 13;
+
+        // calibration frames: no sample, no DONE, and the pattern of their frame
+        if (running && calibrating) begin
+            calibration = frame_controls(frame, K, cycle, rising, moves);
+            samp_wanted = calibration.samp;
+            sampe_wanted = calibration.sampe;
+            strobe_wanted = calibration.strobe;
+            up_p = calibration.up_p;
+            down_p = calibration.down_p;
+            up_n = calibration.up_n;
+            down_n = calibration.down_n;
+            trim_up_p = calibration.trim_up_p;
+            trim_down_p = calibration.trim_down_p;
+            trim_up_n = calibration.trim_up_n;
+            trim_down_n = calibration.trim_down_n;
+            done_wanted = 1'b0;
+        end
+
         expect_bits("BIASEN", adc.sar.BIASEN, ready >= 2);
-        expect_bits("SAMP", adc.sar.SAMP, sampling);
-        expect_bits("SAMPE", adc.sar.SAMPE, !running || cycle <= (rising ? 2 : 1) || cycle >= 13);
-        expect_bits("STROBE", adc.sar.STROBE, !rising && running && cycle >= 3 && cycle <= 12);
+        expect_bits("SAMP", adc.sar.SAMP, samp_wanted);
+        expect_bits("SAMPE", adc.sar.SAMPE, sampe_wanted);
+        expect_bits("STROBE", adc.sar.STROBE, strobe_wanted);
         expect_bits("UPP", adc.sar.UPP, up_p);
         expect_bits("DNP", adc.sar.DNP, down_p);
         expect_bits("UPN", adc.sar.UPN, up_n);
@@ -210,7 +291,8 @@ module keesar_adc_tb;
         expect_bits("TDNP", adc.sar.TDNP, trim_down_p);
         expect_bits("TUPN", adc.sar.TUPN, trim_up_n);
         expect_bits("TDNN", adc.sar.TDNN, trim_down_n);
-        expect_bits("DONE", DONE, running && cycle == 13);
+        expect_bits("DONE", DONE, done_wanted);
+        expect_bits("CAL_DONE", CAL_DONE, running && calibrating && frame == 4 * K && cycle == 13);
         expect_bits("SIGN", SIGN, code_sign);
         expect_bits("MAG", MAG, code_mag);
     endtask
@@ -224,6 +306,8 @@ module keesar_adc_tb;
         clears++;
         ready = 0;
         running = 1'b0;
+        calibrating = 1'b0;
+        frame = 0;
         if (!RST_N)
             {code_sign, code_mag} = '0;
         sign_before = SIGN;
@@ -234,6 +318,7 @@ module keesar_adc_tb;
         expect_bits("SAMPE after the clear", adc.sar.SAMPE, 1'b1);
         expect_bits("STROBE after the clear", adc.sar.STROBE, 1'b0);
         expect_bits("DONE after the clear", DONE, 1'b0);
+        expect_bits("CAL_DONE after the clear", CAL_DONE, 1'b0);
         expect_bits("plates after the clear",
                     |{adc.sar.UPP, adc.sar.DNP, adc.sar.UPN, adc.sar.DNN}, 1'b0);
         expect_bits("trim boxes after the clear",
@@ -252,31 +337,38 @@ module keesar_adc_tb;
     real    samp_rise = -1.0;
     real    biasen_rise = -1.0;
     integer clears_at_samp = -1;
-    integer strobes = 0;
+    real    cal_done_rise = -1.0;
 
     always @(posedge adc.sar.BIASEN)
         biasen_rise = $realtime;
 
+    // Calibration frames between two conversions add 16 clocks each
     always @(posedge adc.sar.SAMP) begin
+        checks++;
+        if (calibrating)
+            fail("SAMP rose in a calibration frame");
         if (clears == clears_at_samp)
-            expect_time("SAMP rise, 16 clocks after the last", $realtime,
-                        samp_rise + 16.0 * PERIOD);
+            expect_time("SAMP rise, 16 clocks a frame after the last", $realtime,
+                        samp_rise + 16.0 * (1 + calibration_frames) * PERIOD);
         expect_time("SAMP rise on a rising edge", $realtime, last_rise);
         samp_rise = $realtime;
         clears_at_samp = clears;
+        calibration_frames = 0;
         strobes = 0;
     end
 
     always @(negedge adc.sar.SAMPE)
         if (RST_N && EN)
-            expect_time("SAMPE fall", $realtime, samp_rise + 2.5 * PERIOD);
+            expect_time("SAMPE fall", $realtime, (calibrating ? frame_start : samp_rise)
+                                                 + 2.5 * PERIOD);
 
     always @(negedge adc.sar.SAMP)
         if (RST_N && EN)
             expect_time("SAMP fall", $realtime, samp_rise + 3.0 * PERIOD);
 
     always @(posedge adc.sar.STROBE) begin
-        expect_time("STROBE rise", $realtime, samp_rise + (3.5 + strobes) * PERIOD);
+        expect_time("STROBE rise", $realtime, (calibrating ? frame_start : samp_rise)
+                                              + (3.5 + strobes) * PERIOD);
         checks++;
         if (CLK !== 1'b0 || strobes >= 10)
             fail("STROBE outside its window");
@@ -297,15 +389,30 @@ module keesar_adc_tb;
         if (RST_N && EN)
             expect_time("DONE fall", $realtime, done_rise + PERIOD);
 
+    // CAL_DONE comes at cycle 13 of the (4K+1)th frame after CAL was seen, for one clock, with
+    // the codes on MAG[7:0] and DONE low
+    always @(posedge CAL_DONE) begin
+        cal_done_rise = $realtime;
+        expect_time("CAL_DONE rise", $realtime, calibration_start + (64.0 * K + 13.0) * PERIOD);
+        #(SETTLE);
+        checks++;
+        if (DONE !== 1'b0 || SIGN !== 1'b0 || MAG[8] !== 1'b0)
+            fail($sformatf("CAL_DONE with DONE %b, SIGN %b, MAG[8] %b", DONE, SIGN, MAG[8]));
+    end
+
+    always @(negedge CAL_DONE)
+        if (RST_N && EN)
+            expect_time("CAL_DONE fall", $realtime, cal_done_rise + PERIOD);
+
     // Nothing moves while the sequencer is disabled. The check waits 5 ps because the clear
     // reaches the registers one at a time within its time step.
     always @(adc.sar.UPP or adc.sar.DNP or adc.sar.UPN or adc.sar.DNN or adc.sar.TUPP
              or adc.sar.TDNP or adc.sar.TUPN or adc.sar.TDNN or adc.sar.SAMP
-             or adc.sar.STROBE or DONE) begin
+             or adc.sar.STROBE or DONE or CAL_DONE) begin
         #0.005;
         if (adc.sar.BIASEN === 1'b0 && |{adc.sar.UPP, adc.sar.DNP, adc.sar.UPN, adc.sar.DNN,
                                          adc.sar.TUPP, adc.sar.TDNP, adc.sar.TUPN, adc.sar.TDNN,
-                                         adc.sar.SAMP, adc.sar.STROBE, DONE})
+                                         adc.sar.SAMP, adc.sar.STROBE, DONE, CAL_DONE})
             fail("sequencer active while disabled");
     end
 
@@ -334,7 +441,7 @@ module keesar_adc_tb;
                              + $isunknown(adc.sar.TUPP) + $isunknown(adc.sar.TDNP)
                              + $isunknown(adc.sar.TUPN) + $isunknown(adc.sar.TDNN)
                              + $isunknown(adc.sar.SIGN) + $isunknown(adc.sar.MAG)
-                             + $isunknown(adc.sar.DONE);
+                             + $isunknown(adc.sar.DONE) + $isunknown(adc.sar.CAL_DONE);
         end
     end
 
@@ -553,7 +660,231 @@ module keesar_adc_tb;
         expect_restart("RST_N low inside EN low", released, 341.5, 341);
     endtask
 
+    // Calibration on the ideal arrays
+    // The errors are zero, so the codes are 0 and 0 whichever way the comparator's ties fall.
+
+    // wait for the rising edge that opens cycle `target` of calibration frame `number`
+    task automatic at_frame(input integer number, input integer target);
+        do
+            @ticked;
+        while (!(running && calibrating && frame == number && cycle == target));
+    endtask
+
+    task automatic expect_calibration(input string what, input integer want_p,
+                                      input integer want_n);
+        integer found_p, found_n;
+        found_p = $signed(MAG[7:4]);
+        found_n = $signed(MAG[3:0]);
+        $display("CAL %s: expected TRIMP %0d TRIMN %0d, found %0d %0d", what, want_p, want_n,
+                 found_p, found_n);
+        checks++;
+        if (CAL_DONE !== 1'b1 || found_p != want_p || found_n != want_n)
+            fail($sformatf("CAL %s: CAL_DONE %b, codes %0d %0d", what, CAL_DONE, found_p,
+                           found_n));
+    endtask
+
+    // CAL raised in cycle 6 of a conversion, which keeps its code, then a whole calibration and
+    // the conversions after it. It is called in cycle 13 or while idle.
+    task automatic calibration_case();
+        integer cal_dones_before;
+        set_level(-170.5);
+        at_cycle(0);
+        at_cycle(6);
+        #(PERIOD / 4.0);
+        CAL = 1'b1;
+        at_cycle(13);
+        #(SETTLE);
+        expect_code("level -170.50 LSB, CAL raised in cycle 6", 1, 170);
+        cal_dones_before = cal_dones;
+        at_frame(4 * K, 13);
+        #(SETTLE);
+        expect_calibration("ideal arrays", 0, 0);
+        #(PERIOD / 4.0);
+        CAL = 1'b0;
+        convert(94.5, 0, 0, 0, 94);
+        convert(-10.5, -8, 0, 1, 11);
+        checks++;
+        if (cal_dones - cal_dones_before != 1)
+            fail($sformatf("ideal arrays: %0d CAL_DONE seen, expected 1",
+                           cal_dones - cal_dones_before));
+    endtask
+
+    // CAL low at the start of frame `number`, after falling in cycle `when` of the frame
+    // before: the calibration is dropped and conversions follow
+    task automatic calibration_drop_case(input integer number, input integer when);
+        string  what;
+        integer cal_dones_before;
+        what = $sformatf("CAL low from frame %0d of a calibration", number);
+        cal_dones_before = cal_dones;
+        CAL = 1'b1;
+        at_frame(number - 1, when);
+        #(PERIOD / 4.0);
+        CAL = 1'b0;
+        convert(255.5, 0, 0, 0, 255);
+        convert(-94.5, 0, 0, 1, 94);
+        checks++;
+        if (cal_dones != cal_dones_before)
+            fail($sformatf("%s: %0d CAL_DONE seen", what, cal_dones - cal_dones_before));
+    endtask
+
+    // EN low in cycle `when` of frame `number` with CAL held high: the calibration is dropped,
+    // the code held, and a whole one starts at the fourth edge after the release
+    task automatic calibration_enable_case(input integer number, input integer when);
+        string  what;
+        integer cal_dones_before;
+        real    released;
+        what = $sformatf("EN low in cycle %0d of calibration frame %0d", when, number);
+        CAL = 1'b1;
+        at_frame(number, when);
+        cal_dones_before = cal_dones;
+        pulse(1'b0, $realtime + 12.0, 20.0, level, released);
+        at_frame(4 * K, 13);
+        expect_time({what, ", CAL_DONE edge"}, $realtime,
+                    first_edge_after(released) + (3.0 + 64.0 * K + 13.0) * PERIOD);
+        #(SETTLE);
+        expect_calibration({"after ", what}, 0, 0);
+        #(PERIOD / 4.0);
+        CAL = 1'b0;
+        convert(341.5, 0, 0, 0, 341);
+        checks++;
+        if (cal_dones - cal_dones_before != 1)
+            fail($sformatf("%s: %0d CAL_DONE seen, expected 1", what,
+                           cal_dones - cal_dones_before));
+    endtask
+
+    // EN or RST_N low in cycle `when` of frame `number`, with CAL lowered while it is low: no
+    // CAL_DONE, and the first conversion after the release at its usual edge
+    task automatic calibration_clear_case(input logic reset, input integer number,
+                                          input integer when);
+        string  what;
+        integer cal_dones_before;
+        real    released;
+        what = $sformatf("%s low in cycle %0d of calibration frame %0d", reset ? "RST_N" : "EN",
+                         when, number);
+        cal_dones_before = cal_dones;
+        CAL = 1'b1;
+        at_frame(number, when);
+        fork
+            pulse(reset, $realtime + 20.0, 30.0, -288.5, released);
+            #(30.0) CAL = 1'b0;
+        join
+        expect_restart(what, released, -288.5, 288);
+        checks++;
+        if (cal_dones != cal_dones_before)
+            fail($sformatf("%s: %0d CAL_DONE seen", what, cal_dones - cal_dones_before));
+    endtask
+
+    // Calibrations on arrays with errors, each its own model
+    // The expected codes are worked by hand from the rule. The search ends with r on the odd
+    // 1/16 LSB inside the 1/8 LSB step that holds the measuring array's movement, which is -2e
+    // for + and +2e for - (and the offset), so e is resolved to 1/32 LSB. For K = 4 each sum is
+    // 4 (r(-) - r(+)) and each code floor((16 - sum) / 32). An offset of 7.5 LSB leaves the sums
+    // as they are, and 0.1 LSB of noise moves them by a few counts (+82 and -58 with seed 1).
+    //   +0.327, -0.240: r(+), r(-) = -11, +11 and +7, -7, sums +88, -56, codes -3, +2, target -1
+    //   -0.204, -0.340: r(+), r(-) = +7, -7 and +11, -11, sums -56, -88, codes +2, +3, and
+    //     the target floor((16 + 56 + 88) / 32) = 5 is a half code rounded up, so both stay
+    //     (2, 3). On the exact errors the target is round(4.352) = 4 and P, with the larger
+    //     residue, would step to 1.
+    //   +1.3, -0.3: sums +328, -72, codes -10 clamped to -8 and +2, target -8, N steps to 0
+    //   -0.3, +1.3: the same mirrored, and P steps to 0
+    //   -1.2, +0.35: sums -312, +88, codes +10 clamped to +7 and -3, target 7, N steps to 0
+    //   -1.2, +0.3: sums -312, +72, codes +10 clamped to +7 and -2, and the target
+    //     256 / 32 = 8 is again a half code rounded up, so N steps to +1. On the exact errors
+    //     the target is round(7.2) = 7 and N would step to 0.
+    //   -1.05, -1.05: sums -264, codes +8 clamped to +7, target 17 clamped to 14, no step
+    //   +0.0625, +0.0625 with a 1/32 LSB offset, which puts r(+) and r(-) mid-step: r = -3, +1
+    //     on P and -1, +3 on N, sums +16, codes 0, 0, target -1, residues equal, P steps to -1
+    //   -0.15625, -0.15625: r = +5, -5 on both, sums -40, codes +1, +1, target 3, residues
+    //     equal, P steps to +2
+    localparam int CAL_CASES = 14;
+
+    integer case_failures [0:CAL_CASES-1];
+    integer case_unknown [0:CAL_CASES-1];
+    integer case_checks [0:CAL_CASES-1];
+    logic   case_finished [0:CAL_CASES-1];
+
+    keesar_cal_case #(.NAME("unequal errors of both signs"), .ERROR_P(0.327), .ERROR_N(-0.240),
+                      .EXPECT_P(-3), .EXPECT_N(2))
+        both_signs (.CLK, .failures(case_failures[0]), .unknown_outputs(case_unknown[0]),
+                    .checks(case_checks[0]), .finished(case_finished[0]));
+
+    keesar_cal_case #(.NAME("unequal errors, target on a half code"), .ERROR_P(-0.204),
+                      .ERROR_N(-0.340), .EXPECT_P(2), .EXPECT_N(3))
+        half_code (.CLK, .failures(case_failures[1]), .unknown_outputs(case_unknown[1]),
+                   .checks(case_checks[1]), .finished(case_finished[1]));
+
+    keesar_cal_case #(.NAME("comparator offset +7.5 LSB"), .ERROR_P(0.327), .ERROR_N(-0.240),
+                      .OFFSET_LSB(7.5), .EXPECT_P(-3), .EXPECT_N(2))
+        offset_up (.CLK, .failures(case_failures[2]), .unknown_outputs(case_unknown[2]),
+                   .checks(case_checks[2]), .finished(case_finished[2]));
+
+    keesar_cal_case #(.NAME("comparator offset -7.5 LSB"), .ERROR_P(0.327), .ERROR_N(-0.240),
+                      .OFFSET_LSB(-7.5), .EXPECT_P(-3), .EXPECT_N(2))
+        offset_down (.CLK, .failures(case_failures[3]), .unknown_outputs(case_unknown[3]),
+                     .checks(case_checks[3]), .finished(case_finished[3]));
+
+    keesar_cal_case #(.NAME("P code clamped at -8"), .ERROR_P(1.3), .ERROR_N(-0.3),
+                      .EXPECT_P(-8), .EXPECT_N(0))
+        p_low (.CLK, .failures(case_failures[4]), .unknown_outputs(case_unknown[4]),
+               .checks(case_checks[4]), .finished(case_finished[4]));
+
+    keesar_cal_case #(.NAME("N code clamped at -8"), .ERROR_P(-0.3), .ERROR_N(1.3),
+                      .EXPECT_P(0), .EXPECT_N(-8))
+        n_low (.CLK, .failures(case_failures[5]), .unknown_outputs(case_unknown[5]),
+               .checks(case_checks[5]), .finished(case_finished[5]));
+
+    keesar_cal_case #(.NAME("P code clamped at +7"), .ERROR_P(-1.2), .ERROR_N(0.35),
+                      .EXPECT_P(7), .EXPECT_N(0))
+        p_high (.CLK, .failures(case_failures[6]), .unknown_outputs(case_unknown[6]),
+                .checks(case_checks[6]), .finished(case_finished[6]));
+
+    keesar_cal_case #(.NAME("P code clamped at +7, target on a half code"), .ERROR_P(-1.2),
+                      .ERROR_N(0.3), .EXPECT_P(7), .EXPECT_N(1))
+        p_high_half_code (.CLK, .failures(case_failures[7]), .unknown_outputs(case_unknown[7]),
+                          .checks(case_checks[7]), .finished(case_finished[7]));
+
+    keesar_cal_case #(.NAME("noisy comparator, 0.1 LSB rms, seed 1"), .ERROR_P(0.327),
+                      .ERROR_N(-0.240), .NOISE_MILLI_LSB(100), .SEED(1), .EXPECT_P(-3),
+                      .EXPECT_N(2))
+        noisy (.CLK, .failures(case_failures[8]), .unknown_outputs(case_unknown[8]),
+               .checks(case_checks[8]), .finished(case_finished[8]));
+
+    keesar_cal_case #(.NAME("one frame a side and polarity, K = 1"), .ERROR_P(0.327),
+                      .ERROR_N(-0.240), .K(1), .EXPECT_P(-3), .EXPECT_N(2))
+        single_frames (.CLK, .failures(case_failures[9]), .unknown_outputs(case_unknown[9]),
+                       .checks(case_checks[9]), .finished(case_finished[9]));
+
+    keesar_cal_case #(.NAME("comparator offset +7.5 LSB, K = 1"), .ERROR_P(0.327),
+                      .ERROR_N(-0.240), .OFFSET_LSB(7.5), .K(1), .EXPECT_P(-3), .EXPECT_N(2))
+        single_frames_offset (.CLK, .failures(case_failures[10]),
+                              .unknown_outputs(case_unknown[10]), .checks(case_checks[10]),
+                              .finished(case_finished[10]));
+
+    keesar_cal_case #(.NAME("both codes clamped at +7, target clamped at 14"), .ERROR_P(-1.05),
+                      .ERROR_N(-1.05), .EXPECT_P(7), .EXPECT_N(7))
+        both_high (.CLK, .failures(case_failures[11]), .unknown_outputs(case_unknown[11]),
+                   .checks(case_checks[11]), .finished(case_finished[11]));
+
+    keesar_cal_case #(.NAME("equal residues above the target, P steps"), .ERROR_P(0.0625),
+                      .ERROR_N(0.0625), .OFFSET_LSB(0.03125), .EXPECT_P(-1), .EXPECT_N(0))
+        tie_above (.CLK, .failures(case_failures[12]), .unknown_outputs(case_unknown[12]),
+                   .checks(case_checks[12]), .finished(case_finished[12]));
+
+    keesar_cal_case #(.NAME("equal residues below the target, P steps"), .ERROR_P(-0.15625),
+                      .ERROR_N(-0.15625), .EXPECT_P(2), .EXPECT_N(1))
+        tie_below (.CLK, .failures(case_failures[13]), .unknown_outputs(case_unknown[13]),
+                   .checks(case_checks[13]), .finished(case_finished[13]));
+
+    // one count of each kind, summed over every model
     task automatic summary();
+        for (int index = 0; index < CAL_CASES; index++) begin
+            checks++;
+            if (case_finished[index] !== 1'b1)
+                fail($sformatf("calibration case %0d did not finish", index));
+            failures += case_failures[index];
+            unknown_outputs += case_unknown[index];
+            checks += case_checks[index];
+        end
         $display("checks: %0d, codes checked: %0d, rising edges: %0d", checks, codes_checked,
                  rising_edges);
         $display("failures = %0d", failures);
@@ -665,6 +996,16 @@ module keesar_adc_tb;
         drop_case(1'b1, 2, 40.0, 200.0);
         drop_case(1'b1, 0, 5.0, 1.0);
         reset_in_enable_case();
+
+        // calibration: a whole one, CAL falling, EN and RST_N low, and the conversions after
+        calibration_case();
+        calibration_drop_case(5, 6);
+        calibration_drop_case(4 * K, 14);
+        calibration_enable_case(6, 9);
+        calibration_enable_case(4 * K, 10);
+        calibration_clear_case(1'b0, 3, 5);
+        calibration_clear_case(1'b1, 9, 4);
+        calibration_clear_case(1'b1, 4 * K, 7);
 
         // free running again
         convert(94.5, 0, 0, 0, 94);
