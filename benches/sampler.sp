@@ -13,16 +13,10 @@ KEESAR sampler: the pin's delay to the held sample, the track gates' drive, and 
 .param level={vcm} slope=0 step=0 plate={vcm}
 .param up8a=0 dn8a=0 uprsa=0 dnrsa=0 up8b=0 dn8b=0 uprsb=0 dnrsb=0
 
-* board
-Vvdd vdd 0 {vdd}
-Vref_board vref_board 0 {vref}
-Rref vref_board vref 10
-Cref vref 0 100n
-Vcm_board vcm_board 0 {vcm}
-Rcm vcm_board vcm 10
-Ccm vcm 0 100n
-Ven en 0 {vdd}
-Vstrobe strobe 0 0
+* board and the P side, its plate boxes on the level plate
+.include sampler_side.spice
+Xplates bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up8 uprs uprs uprs uprs uprs uprs uprs uprs
++ dn8 dnrs dnrs dnrs dnrs dnrs dnrs dnrs dnrs vref plate vdd 0 keesar_plates
 
 * the level that the plate boxes' VCM gates take the plates to
 * A ramp's plates go back to its own level, so the top plate is read near VCM, where the
@@ -64,29 +58,6 @@ Rdn8 dn8_src dn8 100
 Ruprs uprs_src uprs 100
 Rdnrs dnrs_src dnrs 100
 Vlow low 0 0
-
-* the P side, with the comparator's other input on VCM
-Xboot vinp trackp gatep vdd 0 keesar_boot
-Xsample vinp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp xp samp sampe gatep trackp vcm vdd 0 keesar_sampler
-Xplates bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up8 uprs uprs uprs uprs uprs uprs uprs uprs
-+ dn8 dnrs dnrs dnrs dnrs dnrs dnrs dnrs dnrs vref plate vdd 0 keesar_plates
-Xtrim tbp3 tbp2 tbp1 tbp0 low low low low low low low low vref vcm vdd 0 keesar_trim
-Xarray topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 tbp3 tbp2 tbp1 tbp0 xp vcm 0 keesar_cdac
-Xcomp topp vcm strobe en dec decb vdd 0 keesar_comparator
-.nodeset v(dec)=0 v(decb)={vdd}
-
-* the core's estimated routes
-Cw_topp topp vcm 15f
-Cw_xp xp 0 3f
-Cw_bp8 bp8 0 10f
-Cw_bp7 bp7 0 5f
-Cw_bp6 bp6 0 5f
-Cw_bp5 bp5 0 5f
-Cw_bp4 bp4 0 5f
-Cw_bp3 bp3 0 5f
-Cw_bp2 bp2 0 5f
-Cw_bp1 bp1 0 5f
-Cw_bp0 bp0 0 5f
 
 * Each ramp's top plate is read once the plates are back at its level, where it sits at
 * VCM + A (level - held). A rising and a falling ramp to one level then differ by

@@ -8,16 +8,10 @@ KEESAR sampler hold: the charge the top plate keeps when the pin moves just afte
 * boxes are open while tracking and at VCM from cycle 3 on.
 .param level=1.2 step=0 delay=0
 
-* board
-Vvdd vdd 0 {vdd}
-Vref_board vref_board 0 {vref}
-Rref vref_board vref 10
-Cref vref 0 100n
-Vcm_board vcm_board 0 {vcm}
-Rcm vcm_board vcm 10
-Ccm vcm 0 100n
-Ven en 0 {vdd}
-Vstrobe strobe 0 0
+* board and the P side
+.include sampler_side.spice
+Xplates bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up8 uprs uprs uprs uprs uprs uprs uprs uprs
++ dn8 dnrs dnrs dnrs dnrs dnrs dnrs dnrs dnrs vref vcm vdd 0 keesar_plates
 
 * pin through 1 kOhm
 Vpin pin_src 0 PWL(0 {level} {256.25e-9+delay} {level} {257.25e-9+delay} {level+step})
@@ -38,29 +32,6 @@ Rdn8 open_src dn8 100
 Ruprs open_src uprs 100
 Rdnrs open_src dnrs 100
 Vlow low 0 0
-
-* the P side, with the comparator's other input on VCM
-Xboot vinp trackp gatep vdd 0 keesar_boot
-Xsample vinp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp xp samp sampe gatep trackp vcm vdd 0 keesar_sampler
-Xplates bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up8 uprs uprs uprs uprs uprs uprs uprs uprs
-+ dn8 dnrs dnrs dnrs dnrs dnrs dnrs dnrs dnrs vref vcm vdd 0 keesar_plates
-Xtrim tbp3 tbp2 tbp1 tbp0 low low low low low low low low vref vcm vdd 0 keesar_trim
-Xarray topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 tbp3 tbp2 tbp1 tbp0 xp vcm 0 keesar_cdac
-Xcomp topp vcm strobe en dec decb vdd 0 keesar_comparator
-.nodeset v(dec)=0 v(decb)={vdd}
-
-* the core's estimated routes
-Cw_topp topp vcm 15f
-Cw_xp xp 0 3f
-Cw_bp8 bp8 0 10f
-Cw_bp7 bp7 0 5f
-Cw_bp6 bp6 0 5f
-Cw_bp5 bp5 0 5f
-Cw_bp4 bp4 0 5f
-Cw_bp3 bp3 0 5f
-Cw_bp2 bp2 0 5f
-Cw_bp1 bp1 0 5f
-Cw_bp0 bp0 0 5f
 
 * The top plate is read at 450 ns, with the plates back at VCM, where it sits at
 * VCM + A (VCM - held) on the charge it kept. Each falling step's reading is held against

@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from keesar import provenance  # noqa: E402
+
 DECK = ROOT / "benches" / "switch_ron.sp"
 CELLS = ["keesar_swbox", "keesar_sampler"]
 LIMITS = ROOT / "signoff" / "keesar.limits.toml"
@@ -170,17 +173,13 @@ def figure_budget(figure):
 
 def checkout():
     """The commit the sweep ran on, and the files of the working tree that differ from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
+    state = provenance.checkout(folder=ROOT, untracked=False)
+    if state is None:
         return "a tree outside git, so no known commit"
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
-    if not changed:
-        return f"commit {commit}, with a clean working tree"
-    return f"the working tree on top of commit {commit}, where these files differ from it: {', '.join(changed)}"
+    if not state.changed:
+        return f"commit {state.commit}, with a clean working tree"
+    return (f"the working tree on top of commit {state.commit}, where these files differ from it: "
+            f"{', '.join(state.changed)}")
 
 
 def report(results, run_on):

@@ -8,7 +8,7 @@ import numpy as np
 from . import benchenv
 from .figures import BenchOutputError, read_figures
 from .levels import code_value
-from .spice import root, start_batches
+from .spice import logic_build, root, start_batches
 from .trim import twos_complement_bits
 
 PERIOD_NS = 62.5
@@ -22,6 +22,8 @@ INPUT_EDGE_NS = 1.0
 LSB_V = 2.4 / 1024
 
 CORE_CELLS = ["keesar_comparator", "keesar_plates", "keesar_core", "keesar_adc"]
+# the macro's logic; keesar_sar_cosim_k1.vvp averages one frame a side and polarity in calibration
+COSIM_PROGRAM = "keesar_sar_cosim.vvp"
 
 
 def start_ns(index):
@@ -39,13 +41,17 @@ def sampe_edge_ns(start):
     return start + 2.5 * PERIOD_NS + EDGE_NS / 2 + 0.025
 
 
-def logic_lines(variant):
-    """Includes for the SAR logic: cosimulated, or synthesised as transistors."""
-    built = root() / "build" / "logic"
+def logic_lines(variant, program=COSIM_PROGRAM):
+    """Includes for the SAR logic: cosimulated (`program`, one of build/logic's .vvp files), or
+    synthesised as transistors.
+
+    The deck names the program without a path: the batch runner links it into the run folder.
+    """
+    built = logic_build()
     cells = built / "keesar_logic_cells.spice"
     if variant == "cosim":
         logic = root() / "cells" / "keesar_logic.spice"
-        needed = [cells, logic, built / "keesar_sar_cosim.vvp"]
+        needed = [cells, logic, built / program]
     else:
         # the transistor view carries its own copy of the kit cells
         logic = built / "keesar_logic_tr.spice"
@@ -56,7 +62,7 @@ def logic_lines(variant):
     lines = [f".include {path}" for path in needed if path.suffix == ".spice"]
     if variant == "cosim":
         lines.append(f".model keesar_sar_cosim d_cosim simulation=\"ivlng\" "
-                     f"sim_args=[\"{built / 'keesar_sar_cosim.vvp'}\"] delay=10p")
+                     f"sim_args=[\"{program}\"] delay=10p")
     return lines
 
 
@@ -93,16 +99,19 @@ def held_levels(values, changes):
 
 
 def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="converter",
-         stop=None, measures=(), enable=None, starts=None, sine=None, saves=(), input_points=None):
+         stop=None, measures=(), enable=None, starts=None, sine=None, saves=(), input_points=None,
+         calibrate=None, program=COSIM_PROGRAM):
     """A deck converting each (input_lsb, trim_p, trim_n) of `conversions` in turn.
 
     The input is differential about VCM through 1 kOhm per pin; the trim words
     are pins and change between conversions. EN is held high unless `enable`
-    gives its PWL points (ns, level); `starts` then gives the time each
+    gives its PWL points (ns, level), and CAL is held low unless `calibrate` gives its
+    PWL points the same way; `starts` then gives the time each
     conversion opens, which is start_ns(k) when EN stays high. With `sine`,
     a Sine, the input runs as that sine from time zero and input_lsb is unused.
     With `input_points`, PWL points (ns, LSB) of the differential input, the
-    input follows them instead, so that it can move inside a conversion.
+    input follows them instead, so that it can move inside a conversion. `program` picks the
+    cosimulated logic's build.
     Only the code pins are kept, and the vectors in `saves` that `measures` read.
     """
     count = len(conversions)
@@ -118,14 +127,15 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
             raise benchenv.BenchSetupError("the input's PWL times must rise")
     input_changes, trim_changes = change_times(starts)
     en_source = f"Ven en_src 0 {pwl(enable)}" if enable else "Ven en_src 0 {vdd}"
+    cal_source = f"Vcal cal_src 0 {pwl(calibrate)}" if calibrate else "Vcal cal_src 0 0"
     lines = [f"* KEESAR {title} bench",
              f".include {setup['header']}",
              f".include {setup['netlist']}"]
     lines += [f".include {benchenv.cell_file(name)}" for name in CORE_CELLS]
-    lines += logic_lines(variant)
+    lines += logic_lines(variant, program)
     lines += [""] + benchenv.board_supplies()
     lines += ["",
-              "* clock, reset and enable through 50 ohm",
+              "* clock, reset, enable and calibration request through 50 ohm",
               f"Vclk clk_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n "
               f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
               "Rclk clk_src clk 50",
@@ -133,6 +143,8 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
               "Rrst rst_src rst_n 50",
               en_source,
               "Ren en_src en 50",
+              cal_source,
+              "Rcal cal_src cal 50",
               ""]
 
     lines.append("* input, differential about VCM, through 1 kOhm a pin")
@@ -159,7 +171,7 @@ def deck(setup, conversions, variant="cosim", split_logic_supply=False, title="c
 
     trims = " ".join(f"trim{side}{bit}" for side in "pn" for bit in (3, 2, 1, 0))
     mags = " ".join(f"mag{bit}" for bit in range(8, -1, -1))
-    pins = f"vdd 0 vref vcm vinp vinn clk rst_n en {trims} sign {mags} done"
+    pins = f"vdd 0 vref vcm vinp vinn clk rst_n en cal {trims} sign {mags} done cal_done"
     if split_logic_supply:
         lines += ["", "* the macro's two parts, the logic on a supply of its own", "Vvdd_logic vdd_logic 0 {vdd}"]
         lines += macro_parts(pins.split())

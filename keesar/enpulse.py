@@ -9,13 +9,13 @@ import argparse
 import json
 import math
 import resource
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
 from . import benchenv, converter
 from .figures import BenchOutputError, read_figures
+from .provenance import checkout
 from .spice import root, run_batch, run_folder
 from .trimbench import ArrayBench
 
@@ -245,14 +245,10 @@ def array_netlist(setup):
 
 def source_state():
     """The commit, and the design files that differ from it, as this run starts."""
-    def git(*args):
-        done = subprocess.run(["git", "-C", str(root()), *args], capture_output=True, text=True)
-        return done.stdout if done.returncode == 0 else None
-
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", "cells", "rtl")
-    return {"commit": commit.strip() if commit else "unknown",
-            "changed": sorted(line[3:] for line in changed.splitlines()) if changed else []}
+    state = checkout(["cells", "rtl"])
+    if state is None:
+        return {"commit": "unknown", "changed": []}
+    return {"commit": state.commit, "changed": state.changed}
 
 
 def cpu_minutes():

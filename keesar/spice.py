@@ -22,6 +22,8 @@ set ngbehavior=hsa
 
 ERROR_MARKS = ("Error:", "error:", "ERROR", "Fatal", "fatal", "doAnalyses", "simulation(s) aborted",
                "no such vector", "Timestep too small")
+# d_cosim prints this for a program it can't open and then runs on with no logic
+PROGRAM_MISSING = "Unable to open input file"
 
 
 class SimulationError(RuntimeError):
@@ -30,6 +32,25 @@ class SimulationError(RuntimeError):
 
 def root():
     return Path(os.environ.get("KEESAR_ROOT", Path(__file__).resolve().parent.parent))
+
+
+def logic_build():
+    return root() / "build" / "logic"
+
+
+def place_programs(folder):
+    """Link the compiled logic into a run folder, where decks name it without a path.
+
+    ngspice lowercases d_cosim's sim_args, so an absolute path through a folder named with
+    capitals never loads. The programs' own names are lowercase.
+    """
+    for program in sorted(logic_build().glob("*.vvp")):
+        if program.name != program.name.lower():
+            raise SimulationError(f"{program}: a cosimulated program's name must be lowercase")
+        link = Path(folder) / program.name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(program.resolve())
 
 
 def run_folder():
@@ -41,6 +62,10 @@ def run_folder():
 
 def check_log(text, where):
     for line in text.splitlines():
+        if PROGRAM_MISSING in line:
+            raise SimulationError(f"{where}: the cosimulated logic did not load, so the deck ran "
+                                  f"without it ({line.strip()}); run make logic, and name the "
+                                  f"program in lowercase relative to the run folder")
         if any(mark in line for mark in ERROR_MARKS):
             raise SimulationError(f"{where}: {line.strip()}")
 
@@ -57,6 +82,7 @@ def start_batches(jobs, folder=None, limit=None):
     1.1 GB, so a bench that starts many of them keeps to a limit.
     """
     folder = Path(folder) if folder else run_folder()
+    place_programs(folder)
     waiting = list(jobs)
     running = {}
     outputs = {}
@@ -68,12 +94,12 @@ def start_batches(jobs, folder=None, limit=None):
                 log = open(folder / f"{name}.log", "w")
                 running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                                   stdout=log, stderr=subprocess.STDOUT, text=True), log)
-            name, code = wait_any(running)
+            name, code = wait_any(running, folder)
             running.pop(name)[1].close()
             text = (folder / f"{name}.log").read_text()
+            check_log(text, name)
             if code != 0:
                 raise SimulationError(f"{name}: ngspice exited with {code}, see {folder / name}.log")
-            check_log(text, name)
             outputs[name] = text
     finally:
         # one failed deck voids the batch, so the others are stopped rather than left running
@@ -85,13 +111,21 @@ def start_batches(jobs, folder=None, limit=None):
     return {name: outputs[name] for name, _ in jobs}
 
 
-def wait_any(running):
-    """(name, exit code) of the first of the running decks to finish."""
+def wait_any(running, folder):
+    """(name, exit code) of the first of the running decks to finish.
+
+    A deck whose logic did not load would run on without it, for hours where nothing then
+    stops its transient, so it is ended as soon as its log shows that.
+    """
     while True:
         for name, (process, _) in running.items():
             code = process.poll()
             if code is not None:
                 return name, code
+            with open(folder / f"{name}.log", errors="replace") as log:
+                if PROGRAM_MISSING in log.read(8192):
+                    process.kill()
+                    return name, process.wait()
         time.sleep(0.5)
 
 
@@ -117,6 +151,7 @@ class Session:
     def __init__(self, log_path):
         # compatibility mode is read from .spiceinit at start, in the current folder
         os.chdir(Path(log_path).parent)
+        place_programs(Path(log_path).parent)
         name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
         self.lib = ctypes.CDLL(name)
         self.lines = []

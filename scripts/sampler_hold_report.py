@@ -3,13 +3,15 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from signoff_output import netlist_kinds
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from keesar.provenance import checkout  # noqa: E402
+
 BENCH = "sampler_hold"
 DELAYS_NS = [0.5, 1, 1.5, 2, 3, 4, 5, 6.25]
 HOLD_LSB = 0.05
@@ -19,8 +21,8 @@ STEP_NAMES = ["step_delay_ns", "shift_mv", "shift_lsb", "top_min_v"]
 NAMES = ([f"{name}_{index}" for index in range(len(DELAYS_NS)) for name in STEP_NAMES]
          + ["array_gain", "top_reference_v", "top_min_v_reference", "shift_mv_rising",
             "shift_lsb_rising", "top_max_v_rising", "hold_ns"])
-INPUTS = ["cells", "benches/sampler_hold.sp", "sweeps/sampler_hold.toml", "signoff/keesar.toml",
-          "signoff/keesar.limits.toml"]
+INPUTS = ["cells", "benches/sampler_hold.sp", "benches/sampler_side.spice", "sweeps/sampler_hold.toml",
+          "signoff/keesar.toml", "signoff/keesar.limits.toml"]
 
 
 def read_run(text):
@@ -116,14 +118,10 @@ def tables(runs):
     return lines
 
 
-def git(*arguments):
-    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.rstrip()
-
-
 def provenance(folder):
     """Sentences on the commit, the working tree's changes to the run's inputs, and the netlists."""
-    commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *INPUTS).splitlines())
+    state = checkout(INPUTS, ROOT)
+    commit, changed = (state.commit, state.changed) if state else ("unknown", [])
     cells = [path for path in changed if path.startswith("cells/")]
     text = f"The runs were made on commit {commit}, and cells/ "
     text += f"differs from it in {', '.join(cells)}." if cells else "does not differ from it."
