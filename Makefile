@@ -14,6 +14,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/sampler_hold.mk
+include mk/calibration_model.mk
 
 demo: logic layout
 	signoff sim signoff/keesar.toml convert --corner tt
