@@ -22,7 +22,7 @@ def pin_points(text, pin):
 @pytest.fixture
 def no_logic(monkeypatch):
     # the deck's text without build/logic
-    monkeypatch.setattr(converter, "logic_lines", lambda variant: [])
+    monkeypatch.setattr(converter, "logic_lines", lambda variant, program=None: [])
 
 
 def test_swap_lands_while_the_bottom_plates_float():
