@@ -85,23 +85,38 @@ module keesar_sar #(
     logic                        negative;
     logic                        c8_high;
     logic                        follow_up;
-    logic [3:0]                  probe_up_p;
-    logic [3:0]                  probe_down_p;
-    logic [3:0]                  probe_up_n;
-    logic [3:0]                  probe_down_n;
+    logic [8:0]                  up_p;
+    logic [8:0]                  down_p;
+    logic [1:0]                  measured_up_p;
+    logic [1:0]                  measured_down_p;
+    logic [1:0]                  measured_up_n;
+    logic [1:0]                  measured_down_n;
+    logic [7:0]                  probe_up;
+    logic [7:0]                  probe_down;
+    logic                        probing_p;
+    logic                        probing_n;
     logic [7:0]                  probe_weight;
     logic signed [10:0]          result;
     logic signed [SUM_BITS-1:0]  count_p;
     logic signed [SUM_BITS-1:0]  count_n;
     logic signed [SUM_BITS-1:0]  count_measured;
     logic signed [SUM_BITS-1:0]  count_next;
+    logic signed [7:0]           whole_p;
+    logic signed [7:0]           whole_n;
+    logic [LOG2K+2:0]            part_p;
+    logic [LOG2K+2:0]            part_n;
+    logic [LOG2K+3:0]            part_total;
+    logic signed [8:0]           whole_total;
+    logic signed [4:0]           target;
+    logic signed [3:0]           rounded_p;
+    logic signed [3:0]           rounded_n;
+    logic signed [5:0]           rounded_total;
+    logic                        raise;
+    logic                        lower;
+    logic                        movable_p;
+    logic                        movable_n;
     logic signed [3:0]           code_p;
     logic signed [3:0]           code_n;
-    logic                        codes_ready;
-    logic signed [SUM_BITS:0]    count_total;
-    logic signed [4:0]           target;
-    logic signed [5:0]           code_total;
-    logic signed [SUM_BITS+1:0]  residue_lead;
 
     // Enable synchronizer
     // EN or RST_N low clears both flops without a clock, so no pulse between edges is missed.
@@ -198,82 +213,66 @@ module keesar_sar #(
         end
     end
 
-    // Plate drivers
-    // In a conversion N mirrors P and BN0 leaves VCM only for sampling. In a calibration frame
-    // the measured array is in state A until cycle 3 and in state B up to cycle 13, while the
-    // other array moves C4 ... C1 (edges 4 to 7) and its trim caps 3 ... 0 (edges 8 to 11).
+    // Conversion plate drivers
+    // N mirrors P, and BN0 leaves VCM only for sampling.
     always_ff @(posedge CLK or negedge enabled) begin
         if (!enabled) begin
-            UPP <= '0;
-            DNP <= '0;
-            UPN <= '0;
-            DNN <= '0;
-            probe_up_p <= '0;
-            probe_down_p <= '0;
-            probe_up_n <= '0;
-            probe_down_n <= '0;
-        end else if (!calibrating_next) begin
-            probe_up_p <= '0;
-            probe_down_p <= '0;
-            probe_up_n <= '0;
-            probe_down_n <= '0;
-            if (upcoming <= 4'd2) begin
-                UPP <= '1;
-                DNP <= '1;
-                UPN <= '1;
-                DNN <= '1;
-            end else if (upcoming == 4'd3 || upcoming >= 4'd13) begin
-                UPP <= '0;
-                DNP <= '0;
-                UPN <= '0;
-                DNN <= '0;
-            end else begin
-                UPP[4'd12 - upcoming] <= ~DEC;
-                DNP[4'd12 - upcoming] <= DEC;
-                if (upcoming != 4'd12) begin
-                    UPN[4'd12 - upcoming] <= DEC;
-                    DNN[4'd12 - upcoming] <= ~DEC;
-                end
-            end
-        end else if (!measuring_next || upcoming >= 4'd13) begin
-            UPP <= '0;
-            DNP <= '0;
-            UPN <= '0;
-            DNN <= '0;
-            probe_up_p <= '0;
-            probe_down_p <= '0;
-            probe_up_n <= '0;
-            probe_down_n <= '0;
-        end else if (upcoming <= 4'd3) begin
-            if (measure_n) begin
-                UPP <= '0;
-                DNP <= '0;
-                UPN <= {c8_high, {8{~c8_high}}};
-                DNN <= {~c8_high, {8{c8_high}}};
-            end else begin
-                UPP <= {c8_high, {8{~c8_high}}};
-                DNP <= {~c8_high, {8{c8_high}}};
-                UPN <= '0;
-                DNN <= '0;
-            end
-        end else if (upcoming <= 4'd7) begin
-            if (measure_n) begin
-                UPP[4'd8 - upcoming] <= follow_up;
-                DNP[4'd8 - upcoming] <= ~follow_up;
-            end else begin
-                UPN[4'd8 - upcoming] <= follow_up;
-                DNN[4'd8 - upcoming] <= ~follow_up;
-            end
-        end else if (upcoming <= 4'd11) begin
-            if (measure_n) begin
-                probe_up_p[4'd11 - upcoming] <= follow_up;
-                probe_down_p[4'd11 - upcoming] <= ~follow_up;
-            end else begin
-                probe_up_n[4'd11 - upcoming] <= follow_up;
-                probe_down_n[4'd11 - upcoming] <= ~follow_up;
-            end
+            up_p <= '0;
+            down_p <= '0;
+        end else if (upcoming <= 4'd2 && !calibrating_next) begin
+            up_p <= '1;
+            down_p <= '1;
+        end else if (upcoming <= 4'd3 || upcoming >= 4'd13 || calibrating_next) begin
+            up_p <= '0;
+            down_p <= '0;
+        end else begin
+            up_p[4'd12 - upcoming] <= ~DEC;
+            down_p[4'd12 - upcoming] <= DEC;
         end
     end
+
+    // Calibration plate drivers
+    // The measured array is in state A until cycle 3 and in state B up to cycle 13: bit 1 of
+    // each pair drives C8, bit 0 drives C7 ... C0. The measuring array moves C4 ... C1 at
+    // edges 4 to 7 and its trim caps 3 ... 0 at edges 8 to 11; both arrays share these probe
+    // registers, which are clear whenever a frame changes the array they serve.
+    always_ff @(posedge CLK or negedge enabled) begin
+        if (!enabled) begin
+            measured_up_p <= '0;
+            measured_down_p <= '0;
+            measured_up_n <= '0;
+            measured_down_n <= '0;
+            probe_up <= '0;
+            probe_down <= '0;
+        end else if (!measuring_next || upcoming >= 4'd13) begin
+            measured_up_p <= '0;
+            measured_down_p <= '0;
+            measured_up_n <= '0;
+            measured_down_n <= '0;
+            probe_up <= '0;
+            probe_down <= '0;
+        end else if (upcoming <= 4'd3) begin
+            measured_up_p <= measure_n ? 2'b00 : {c8_high, ~c8_high};
+            measured_down_p <= measure_n ? 2'b00 : {~c8_high, c8_high};
+            measured_up_n <= measure_n ? {c8_high, ~c8_high} : 2'b00;
+            measured_down_n <= measure_n ? {~c8_high, c8_high} : 2'b00;
+        end else if (upcoming <= 4'd11) begin
+            probe_up[4'd11 - upcoming] <= follow_up;
+            probe_down[4'd11 - upcoming] <= ~follow_up;
+        end
+    end
+
+    assign probing_p = calibrating & frame[1];
+    assign probing_n = calibrating & ~frame[1];
+
+    assign UPP = up_p | {measured_up_p[1], {8{measured_up_p[0]}}}
+                 | {4'b0000, probe_up[7:4] & {4{probing_p}}, 1'b0};
+    assign DNP = down_p | {measured_down_p[1], {8{measured_down_p[0]}}}
+                 | {4'b0000, probe_down[7:4] & {4{probing_p}}, 1'b0};
+    assign UPN = {down_p[8:1], SAMP} | {measured_up_n[1], {8{measured_up_n[0]}}}
+                 | {4'b0000, probe_up[7:4] & {4{probing_n}}, 1'b0};
+    assign DNN = {up_p[8:1], SAMP} | {measured_down_n[1], {8{measured_down_n[0]}}}
+                 | {4'b0000, probe_down[7:4] & {4{probing_n}}, 1'b0};
 
     // Trim word latched as SAMP rises
     always_ff @(posedge CLK or negedge enabled) begin
@@ -288,42 +287,52 @@ module keesar_sar #(
 
     // Trim boxes follow their own C8, bit 3 against it, or take part in a calibration frame's
     // search as plain weights of 1, 1/2, 1/4 and 1/8 LSB
-    assign c8_up   = trim_active & UPP[8];
-    assign c8_down = trim_active & DNP[8];
+    assign c8_up   = trim_active & up_p[8];
+    assign c8_down = trim_active & down_p[8];
 
-    assign trim_up_p   = {trim_p[3] & c8_down, trim_p[2:0] & {3{c8_up}}};
-    assign trim_down_p = {trim_p[3] & c8_up,   trim_p[2:0] & {3{c8_down}}};
-    assign trim_up_n   = {trim_n[3] & c8_up,   trim_n[2:0] & {3{c8_down}}};
-    assign trim_down_n = {trim_n[3] & c8_down, trim_n[2:0] & {3{c8_up}}};
-
-    assign TUPP = trim_up_p | probe_up_p;
-    assign TDNP = trim_down_p | probe_down_p;
-    assign TUPN = trim_up_n | probe_up_n;
-    assign TDNN = trim_down_n | probe_down_n;
+    assign TUPP = {trim_p[3] & c8_down, trim_p[2:0] & {3{c8_up}}}   | probe_up[3:0] & {4{probing_p}};
+    assign TDNP = {trim_p[3] & c8_up,   trim_p[2:0] & {3{c8_down}}} | probe_down[3:0] & {4{probing_p}};
+    assign TUPN = {trim_n[3] & c8_up,   trim_n[2:0] & {3{c8_down}}} | probe_up[3:0] & {4{probing_n}};
+    assign TDNN = {trim_n[3] & c8_down, trim_n[2:0] & {3{c8_up}}}   | probe_down[3:0] & {4{probing_n}};
 
     // Calibration result
     // r is the measuring array's own plate movement in 1/16 LSB, positive when its caps went
     // up: 2 x (+-64 +-32 +-16 +-8 +-8 +-4 +-2 +-1) eighths, and +-1 from the last decision.
     // A measured array moves its top plate by -2e for polarity + and +2e for -, so
     // r(-) - r(+) = 4e on both sides and the offset cancels.
-    assign probe_weight = measure_n ? {UPP[4:1], 3'b000} + {4'b0000, probe_up_p}
-                                    : {UPN[4:1], 3'b000} + {4'b0000, probe_up_n};
+    assign probe_weight = {1'b0, probe_up[7:4], 3'b000} + {4'b0000, probe_up[3:0]};
     assign result = $signed({1'b0, probe_weight, 2'b00}) + $signed({9'b0, follow_up, 1'b0})
                     - 11'sd271;
 
-    // Codes
     // Each count starts at 4K and takes r(+) - r(-) from every pair of frames, so it ends at
-    // 4K - 64K e, and round(-8e) is the count over 8K rounded down, a plain shift. The target
-    // sum rounds e_P + e_N the same way, and the side whose own residue lies furthest the way of
-    // the sum then steps, one code a clock, until the two codes reach it (15 steps at the most).
-    // A side's residue is 64K (e + c/8), so residue_lead is P's less N's.
+    // 4K - 64K e: its whole part over 8K is round(-8e), and the rest is a fraction.
     assign count_measured = measure_n ? count_n : count_p;
     assign count_next = negative ? count_measured - SUM_BITS'(result)
                                  : count_measured + SUM_BITS'(result);
 
-    function automatic logic signed [3:0] code_of(input logic signed [SUM_BITS-1:0] count);
-        logic signed [SUM_BITS-1:0] code;
-        code = count >>> (LOG2K + 3);
+    always_ff @(posedge CLK or negedge enabled) begin
+        if (!enabled) begin
+            count_p <= SUM_BITS'(4 * K);
+            count_n <= SUM_BITS'(4 * K);
+        end else if (upcoming == 4'd0 && frame_next == '0) begin
+            count_p <= SUM_BITS'(4 * K);
+            count_n <= SUM_BITS'(4 * K);
+        end else if (measuring_next && upcoming == 4'd12) begin
+            if (measure_n)
+                count_n <= count_next;
+            else
+                count_p <= count_next;
+        end
+    end
+
+    // Codes
+    // Each code is round(-8e) clamped to -8 to +7, and the side whose own residue lies furthest
+    // the way of the sum steps until the codes add up to round(-8 (e_P + e_N)), clamped to -16
+    // to +14. With neither code clamped that is one step at most, taken by the side with the
+    // smaller fraction going down or the larger going up (P on a tie). A clamped code can't move
+    // the way the sum needs, so the other code takes every step and lands on the target less
+    // the clamped one.
+    function automatic logic signed [3:0] clamped(input logic signed [7:0] code);
         if (code > 7)
             return 4'sd7;
         else if (code < -8)
@@ -331,52 +340,44 @@ module keesar_sar #(
         return 4'(code);
     endfunction
 
+    assign whole_p = 8'(count_p >>> (LOG2K + 3));
+    assign whole_n = 8'(count_n >>> (LOG2K + 3));
+    assign part_p = count_p[LOG2K+2:0];
+    assign part_n = count_n[LOG2K+2:0];
+    assign part_total = (LOG2K+4)'(part_p) + (LOG2K+4)'(part_n);
+
+    // the fractions add up to under 1/2, under 3/2, or more
+    assign whole_total = 9'(whole_p) + 9'(whole_n)
+                         + (part_total[LOG2K+3:LOG2K+2] == 2'b00 ? -9'sd1
+                            : part_total[LOG2K+3:LOG2K+2] == 2'b11 ? 9'sd1 : 9'sd0);
+
     always_comb begin
-        count_total = (SUM_BITS+1)'(count_p) + (SUM_BITS+1)'(count_n) - (SUM_BITS+1)'(4 * K);
-        count_total = count_total >>> (LOG2K + 3);
-        if (count_total > 14)
+        if (whole_total > 14)
             target = 5'sd14;
-        else if (count_total < -16)
+        else if (whole_total < -16)
             target = -5'sd16;
         else
-            target = 5'(count_total);
-        code_total = 6'(code_p) + 6'(code_n);
-        residue_lead = (SUM_BITS+2)'(count_n) - (SUM_BITS+2)'(count_p)
-                       + ((SUM_BITS+2)'(code_p) - (SUM_BITS+2)'(code_n)) * (SUM_BITS+2)'(8 * K);
-    end
+            target = 5'(whole_total);
 
-    always_ff @(posedge CLK or negedge enabled) begin
-        if (!enabled) begin
-            count_p <= SUM_BITS'(4 * K);
-            count_n <= SUM_BITS'(4 * K);
-            code_p <= '0;
-            code_n <= '0;
-            codes_ready <= 1'b0;
-        end else if (upcoming == 4'd0 && frame_next == '0) begin
-            count_p <= SUM_BITS'(4 * K);
-            count_n <= SUM_BITS'(4 * K);
-            code_p <= '0;
-            code_n <= '0;
-            codes_ready <= 1'b0;
-        end else if (measuring_next && upcoming == 4'd12) begin
-            if (measure_n)
-                count_n <= count_next;
+        rounded_p = clamped(whole_p);
+        rounded_n = clamped(whole_n);
+        rounded_total = 6'(rounded_p) + 6'(rounded_n);
+        raise = rounded_total < 6'(target);
+        lower = rounded_total > 6'(target);
+        movable_p = raise ? rounded_p != 4'sd7 : rounded_p != -4'sd8;
+        movable_n = raise ? rounded_n != 4'sd7 : rounded_n != -4'sd8;
+
+        code_p = rounded_p;
+        code_n = rounded_n;
+        if ((raise || lower) && movable_p && movable_n) begin
+            if (raise ? part_p >= part_n : part_p <= part_n)
+                code_p = raise ? rounded_p + 4'sd1 : rounded_p - 4'sd1;
             else
-                count_p <= count_next;
-        end else if (measuring_next && upcoming == 4'd13 && frame == LAST_FRAME) begin
-            code_p <= code_of(count_p);
-            code_n <= code_of(count_n);
-            codes_ready <= 1'b1;
-        end else if (codes_ready && code_total > 6'(target)) begin
-            if (code_p != -4'sd8 && (code_n == -4'sd8 || residue_lead >= 0))
-                code_p <= code_p - 4'sd1;
-            else
-                code_n <= code_n - 4'sd1;
-        end else if (codes_ready && code_total < 6'(target)) begin
-            if (code_p != 4'sd7 && (code_n == 4'sd7 || residue_lead <= 0))
-                code_p <= code_p + 4'sd1;
-            else
-                code_n <= code_n + 4'sd1;
+                code_n = raise ? rounded_n + 4'sd1 : rounded_n - 4'sd1;
+        end else if ((raise || lower) && movable_p) begin
+            code_p = 4'(target - 5'(rounded_n));
+        end else if (raise || lower) begin
+            code_n = 4'(target - 5'(rounded_p));
         end
     end
 
