@@ -15,6 +15,7 @@ include mk/flow.mk
 include mk/datasheet.mk
 include mk/sampler_hold.mk
 include mk/calibration_model.mk
+include mk/calibration.mk
 
 demo: logic layout
 	signoff sim signoff/keesar.toml convert --corner tt

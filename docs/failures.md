@@ -198,3 +198,62 @@ with the input pair nearly off (81 uS of gm against 343 uS at the start). Its .n
 to the converter's input was 0.88 mV and would have taken the total to 0.39 LSB. The deck now
 holds the latch's internal nodes at VSS, where the reset leaves them, which is the start of
 the evaluation.
+
+## Logic bench: calibration cases that missed the step rule's corners
+
+The first calibration cases (unequal errors, both offsets, the clamps at -8 and +7, noise and
+K = 1) all passed with the logic changed to lower N instead of P on equal residues, or with the
+target left unclamped at 14, because none of them reached those branches. Three cases now do:
+both errors at -1.05 LSB (both codes at +7 and a target of 17), and equal errors of +1/16 and
+-5/32 LSB, whose residues tie above and below the target. The +1/16 case needs an offset of
+1/32 LSB, which puts the plus and minus results in the middle of their steps, so that each
+side's sum lands on a tie. Each of the two slips now fails the bench.
+
+## Logic bench: an error pair whose target lands on a half code
+
+We first expected (7, 0) for errors of -1.2 and +0.3 LSB, as the rule gives on the exact
+errors. The search resolves each error to 1/32 LSB, and these two come out as -1.21875 and
++0.28125, whose sum makes the target exactly 7.5, rounded up to 8, so N steps to +1. The case
+is kept with (7, 1), and a pair of -1.2 and +0.35 LSB checks the clamp at +7 with N stepping
+to 0.
+
+## Calibration bench: a seed set after signoff's header is ignored
+
+The calibration bench draws its own mismatch sample in a row without samples, where signoff's
+header has `.param MC_MM_SWITCH=0` and `.option seed=1`. A `.param MC_MM_SWITCH=1` after the
+header does turn the draws on, but a second `.option seed` there only gives the warning
+"Multiple 'option seed=val|random' found!", and seeds 7 and 8 drew the same capacitors as
+seed 1. ngspice keeps the first seed it reads, so the bench's header now sets the seed first
+and includes signoff's after it. Seeds 1 and 2 then give e_P = +0.041 and -0.129 LSB on the
+same deck.
+
+## Power bench: a logic net that no cell touches
+
+With the calibration logic, the power deck's operating point failed ("singular matrix: check
+node xlogic.residue_n_10", then "Transient op failed"). Yosys keeps some named wires whose bits
+no cell drives or reads once the unused upper bits of a comparison are optimised away, and the
+transistor view gave every named wire a 2 fF load, which left those nodes with nothing but a
+capacitor. scripts/logic_spice.py now puts a wire load only on nets that a cell or a buffer
+touches.
+
+## A deck whose logic did not load ran on for good
+
+With its program missing, d_cosim prints "Unable to open input file" and the deck runs on
+with no logic. A short logic-only deck never finished its 1 us transient, so a batch runner
+that waited for ngspice to exit before reading the log would have hung the whole bench. The
+runner now reads each running deck's first lines and stops a deck that shows the message, and
+that line is an error with a message of its own.
+
+## Power bench: the first calibration logic did not finish in 30 minutes
+
+The first calibration logic stepped its codes one a clock in the result frame, compared two
+15-bit residues to choose the side, kept its own registers for N's boxes and synthesised to
+931 cells against the conversion logic's 176. The power bench simulates the logic as
+transistors, and its deck ran past the bench's 30 minutes at tt (logic alone, 2.26 us took
+3.6 CPU-minutes with 176 cells and over 11 with 931). The logic now forms the codes at once from
+the two counts: each count holds 4K - 64K e, so a code is a shift of it, and with neither code
+clamped the rule takes one step at most, chosen by the two fractions, while a clamped code
+leaves every step to the other. The measured arrays' states have registers of their own, one
+set of probe registers serves whichever array measures, and N's conversion boxes mirror P's
+registers again. It is 757 cells, with the same codes (the logic bench and
+tests/test_calibration_rtl.py).
