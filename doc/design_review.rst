@@ -510,3 +510,76 @@ a side against 3 uA) and the first conversion after power-up sound.
      - Minor
      - No charge is lost. The datasheet says the pins see this kick.
      - swap_after_sample; the datasheet's timing section
+   * - R27
+     - Tried as a new user would, in a clone under a folder named with capitals, ``make demo``
+       stopped with "conversion 0: DONE never rose". ngspice lowercases d_cosim's sim_args,
+       so the absolute path of the compiled logic named a folder that does not exist. It
+       printed "Unable to open input file" and ran on with no logic, and the bench's error
+       marks did not include that line.
+     - Serious
+     - Every deck names its program by its own lowercase file name, and the batch runner and
+       the libngspice session link build/logic's programs into the run folder first. That
+       line now stops the bench with a message naming the program, and a deck that shows it
+       is stopped at once instead of running on.
+     - tests/test_cosim_path.py (a cosimulated deck from a folder with capitals, and one
+       whose program is missing); ``make demo`` once in a clone under a folder with capitals
+
+Review of the on-chip trim search
+---------------------------------
+
+One reviewer read the specification, the plan's on-chip trim search, the built logic, array and
+production trim, and worked the calibration frame through by hand on recorded mismatch samples.
+Nothing was simulated. The plan was fixed before the logic was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - Halving the code sum is not the production trim's rule. At e_P = +0.327 and
+       e_N = -0.240 LSB the production trim gives (-3, +2), and a half split of
+       round(-8 (e_P + e_N)) = -1 gives (0, -1), three codes apart.
+     - Serious
+     - Each code is round(-8 e) clamped to -8 to +7, and then the side whose own residue lies
+       furthest the way of the sum steps until the sum is round(-8 (e_P + e_N)) clamped to
+       -16 to +14. The logic forms the result at once: with neither code clamped it is one
+       step at most, and a clamped code leaves every step to the other.
+     - logic bench (unequal errors of both signs, the clamps, ties); tests/test_calibration.py;
+       calibration_agreement; ``make calibration-model`` (runs/calibration_model.md)
+   * - R23
+     - One calibration with K = 4 is 17 frames of the whole converter on transistors, about
+       17 CPU-minutes at one corner, more than CI has left.
+     - Minor
+     - K is a parameter of keesar_sar, 4 in the macro. The CI calibration bench runs a build
+       with K = 1 (five frames) and says so, the logic bench checks K = 4 and K = 1, and
+       ``make calibration-sweep`` runs K = 4 on the whole converter.
+     - logic bench; calibration bench; runs/calibration.md; the README's CPU table
+   * - R24
+     - At the combined models' 0.47 %um every production code is 0 or +-1, so a search stuck
+       at (0, 0), with e_N's sign inverted or at twice the scale lands within one code.
+     - Serious
+     - The calibration bench runs at the kit's per-device 2.8 %um on a fixed seed whose
+       production codes are unequal and of opposite signs.
+     - calibration_agreement; F7_unreversed_flip on the logic bench
+   * - R25
+     - Mismatch draws follow netlist order, so the production trim's own array deck and the
+       whole converter give the arrays different draws on the same seed, about 2.3 codes rms
+       apart at 2.8 %um.
+     - Serious
+     - The reference e_P and e_N are read in the same run, from the calibration deck's own
+       arrays: each measured top plate's flip in units of the same array's C4 step.
+     - calibration_agreement
+   * - R26
+     - Flipping side N moves TOPN by -2 e_N, so the differential moves by +2 e_N. One formula
+       on the nulled differential inverts e_N, and at e_P = -0.204, e_N = -0.340 LSB the
+       trimmed DNL is -0.675 LSB.
+     - Serious
+     - Each result is the measuring array's own plate movement r, positive when its caps go
+       up, and e = (r(-) - r(+)) / 4 on both sides.
+     - logic bench (both pairs of errors); tests/test_calibration.py (a swapped side);
+       calibration_agreement

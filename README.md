@@ -11,7 +11,9 @@ that the major-carry DNL stays within 0.5 LSB after production trim, at 1.6 V an
 0.9 VDD above the pin, so the held input follows the pin with the same delay at every level and
 a full-scale input near Nyquist stays linear at every corner. The output is sign-magnitude,
 and a code stands for the middle of its bin, (-1)^SIGN x (MAG + 1/2) LSB, with
-1 LSB = 2.34 mV differential.
+1 LSB = 2.34 mV differential. With CAL high the macro calibrates itself instead: it measures
+each array's MSB error with its own arrays and comparator and puts out both trim codes, which
+the tester writes back to TRIMP and TRIMN.
 
 KEESAR converts on transistors at every corner: each analog block is a hand-written SPICE
 subcircuit in nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's poly resistors, and the SAR
@@ -35,7 +37,7 @@ VREF VCM VSS--[keesar_plates N][keesar_trim N]-->[ keesar_cdac N ]--TOPN--+    k
  VINN-1k-+--[keesar_sampler N]                                                                    |
            ^ SAMP SAMPE UPP/DNP UPN/DNN TUPP/TDNP TUPN/TDNN STROBE                                 v
            +---- kit buffers <---- keesar_sar (SystemVerilog, d_cosim) <------ bridge at VDD/2 ---+
-                 CLK RST_N EN TRIMP[3:0] TRIMN[3:0]  ->  SIGN MAG[8:0] DONE
+                 CLK RST_N EN CAL TRIMP[3:0] TRIMN[3:0]  ->  SIGN MAG[8:0] DONE CAL_DONE
 ```
 
 ## Results
@@ -121,9 +123,11 @@ comparator's coming step, not built yet, and `.ci/run` prints that list before t
 | CLK | input | 16 MHz, 16 clocks a conversion |
 | RST_N | input | asynchronous reset, active low |
 | EN | input | synchronised by two flip-flops that EN low clears at once: bias off, plates at VCM, sequencer idle, DONE low; the conversion under way is dropped, and the next starts at the fourth clock edge after EN rises |
+| CAL | input | read at the edge that opens a frame: high makes the frame part of a calibration, low a conversion |
 | TRIMP[3:0], TRIMN[3:0] | input | signed trim of each array's MSB, 1/8 LSB a step, registered when SAMP rises |
-| SIGN, MAG[8:0] | output | the code; SIGN = 1 is negative |
+| SIGN, MAG[8:0] | output | the code; SIGN = 1 is negative. After a calibration, MAG[7:4] and MAG[3:0] hold the found TRIMP and TRIMN, with SIGN and MAG[8] low |
 | DONE | output | high for one clock when a new code is out |
+| CAL_DONE | output | high for one clock when a calibration's codes are out; DONE stays low through a calibration |
 
 ## Conversion
 
@@ -147,6 +151,35 @@ GATE while TRACK is high. Its bottom plate is let go only once GATE is up, and a
 it is taken to VSS first, so GATE comes down with it before the pull-down acts. No device of
 the boot or the sampler then sees more than its own rails' difference plus edge overshoot.
 
+## Calibration
+
+A calibration measures e = (C8 - (C7 + ... + C0)) / C0 of each array with the converter itself.
+It runs while CAL is high at each frame's start: 4K measuring frames, then one result frame.
+K is a parameter of keesar_sar, 4 in the macro, so a calibration takes 17 frames (17 us).
+Frame f measures side P for f mod 4 = 0 and 1 and side N for 2 and 3, with the flip's polarity
++ for even f and - for odd f. In a measuring frame the other array does the measuring:
+
+| Cycle | Action |
+|---|---|
+| 0-2 | SAMP stays low, SAMPE holds both top plates at VCM; the measured array in state A (polarity +: C8 at VREF and C7 to C0 at VSS, polarity -: the reverse); every other box at VCM |
+| 2.5 | SAMPE falls and both top plates float |
+| 3 | the measured array flips to state B, which moves its top plate by -2e LSB for polarity + and +2e for - |
+| 4-11 | the measuring array's C4, C3, C2, C1 and its trim caps 3 to 0 (8, 4, 2, 1 and 1, 1/2, 1/4, 1/8 LSB) each go to VREF or VSS by the last decision, following the measured top plate |
+| 12 | the last decision is captured: r, the measuring array's own movement, is resolved to 1/16 LSB |
+| 13-15 | every plate to VCM |
+
+Since r(+) = -2e + the comparator's offset and r(-) = +2e + the same offset,
+e = (r(-) - r(+)) / 4 on either side, and the offset, the SAMPE injection and the kickback
+cancel. The logic sums the K pairs of each side and applies the production trim's rule (design
+review R22): each code is round(-8e), clamped to -8 to +7, and then the side whose own residue
+lies furthest the way of the sum steps until the two
+codes add up to round(-8 (e_P + e_N)), clamped to -16 to +14. At cycle 13 of the result frame
+the codes come out on MAG[7:4] (TRIMP) and MAG[3:0] (TRIMN) with CAL_DONE. A frame that starts
+with CAL low is a conversion and drops a calibration under way; EN or RST_N low drops it as
+well, with no CAL_DONE. A tester raises CAL, waits for CAL_DONE, and lowers CAL before the
+third rising edge after the one that raised CAL_DONE, where the next frame opens (otherwise a
+new calibration starts), then writes the two codes to TRIMP and TRIMN.
+
 ## Benches
 
 | Bench | Kind | What it does | Figures |
@@ -163,8 +196,9 @@ the boot or the sampler then sees more than its own rails' difference plus edge 
 | power | command | whole converter at 1 MS/s on a mid-scale sine, logic synthesised to sky130_fd_sc_hd transistors on its own supply; VREF and VCM current read at the pins, after the board's decoupling, over whole conversions | current_ua, i_vdd_ua, i_vref_ua, i_vcm_ua, i_logic_ua |
 | array | deck (signoff/keesar_cdac.toml) | one array alone, its bottom plates driven through the switch boxes' on-resistance: C0 stepped, then C8 against C7 to C0 | msb_error_lsb, in the trim bench's e_P scale |
 | model | command | block decks at the corner (the arrays' transfer weights by AC, and the sampler, comparator, noise and settle decks), the model built from them, then the whole converter on an eight-sample sine in four parallel decks against the model; the model's SNDR near Nyquist and a full-code ramp | code_error_lsb, sndr_db, enob, dnl_max_lsb, inl_max_lsb |
-| logic | command, no corners | Icarus: the self-checking bench tb/keesar_adc_tb.sv around keesar_sar and the behavioural macro model rtl/keesar_adc_model.sv, every output checked on both clock edges | failures, unknown_outputs |
+| logic | command, no corners | Icarus: the self-checking bench tb/keesar_adc_tb.sv around keesar_sar and the behavioural macro model rtl/keesar_adc_model.sv, every output checked on both clock edges; calibrations on models of their own (tb/keesar_cal_case.sv), each printed with its expected and found codes | failures, unknown_outputs |
 | flow | command, no corners | keesar_sar through the stock OpenROAD flow on sky130hd (scripts/flow.sh, flow/), timed at the slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_count |
+| calibration | command | the whole converter through one calibration with the logic built for K = 1 (five frames), the MIM at the kit's per-device 2.8 %um on seed 2, whose production codes are +1 and -2 at tt; the reference e_P and e_N read in the same run from each measured top plate's flip in units of the same array's C4 step, and the production trim's rule applied to them (tt) | code_difference, calibration_trim_p, calibration_trim_n, reference_trim_p, reference_trim_n, reference_e_p, reference_e_n |
 
 ## Error-and-noise model
 
@@ -244,6 +278,8 @@ Each make target below records its result, failures too, under runs/.
 | `make en-pulse` | the whole converter at tt and at ss_cold with a 20 ns EN-low pulse mid-conversion, then two conversions, with the bias starting again from nothing | runs/en_pulse.md |
 | `make sampler-hold` | benches/sampler_hold.sp at the three corners: one side's pin falling from 1.2 V to 0 V over 1 ns at delays from 0.5 to 6.25 ns after SAMPE falls, the held charge against a run with no step, and the input hold time that follows | runs/sampler_hold.md |
 | `make trim-step` | benches/trim_step.sp on the extracted array at the three corners: each trim capacitor's step against C0's, with 1 fF on X for the sampler's reset switch | runs/trim_step.md |
+| `make calibration-model` | the on-chip trim search in the model on 1000 MIM mismatch samples at 2.8 %um at each corner, against the production trim | runs/calibration_model.md, doc/keesar_calibration_dnl.png |
+| `make calibration-sweep` | the calibration bench with the macro's logic (K = 4) on 10 seeds at tt and 5 at each of ss_cold and ff_hot | runs/calibration.md |
 | `make flow` | the stock OpenROAD flow on keesar_sar into build/flow, as the flow bench runs it | build/flow (reports) |
 | `make logic-bench` | the logic bench by hand, into build/logic_bench | its printed counts |
 | `make datasheet-plots` | the datasheet's curves from a recorded run's model records, and the MSB step at ss_cold (needs matplotlib) | doc/*.png |
@@ -360,7 +396,7 @@ the capacitors already hold VDD, so a first charge from empty is not simulated.
 |---|---|
 | cells/ | one block a file: leaves keesar_cdac (drawn), keesar_swbox, keesar_sampler, keesar_boot, keesar_trim, keesar_bias, keesar_preamp, keesar_latch; levels above keesar_plates, keesar_comparator, keesar_core, keesar_logic, keesar_adc |
 | rtl/ | keesar_sar, its d_cosim wrapper and the behavioural macro model keesar_adc_model |
-| tb/ | the logic's self-checking Icarus testbench |
+| tb/ | the logic's self-checking Icarus testbench and its calibration cases |
 | flow/ | the stock OpenROAD flow's design configuration and SDC for keesar_sar |
 | benches/ | plain ngspice decks and the switch sweep |
 | scripts/ | the array's Magic script and its picture, logic netlisting, the flow script, sweep, plot and report scripts |

@@ -36,10 +36,12 @@ One LSB is 2.4 V / 1024 = 2.34 mV differential.
 | CLK | input | conversion clock |
 | RST_N | input | asynchronous reset, active low; clears the sequencer and the code |
 | EN | input | enable; synchronised by two flip-flops that EN low clears at once |
+| CAL | input | calibration request, read at the rising edge that opens each frame |
 | TRIMP[3:0], TRIMN[3:0] | input | signed two's complement trim of each array's MSB, 1/8 LSB a step (-8 to +7) |
 | SIGN | output | 1 for a negative input |
 | MAG[8:0] | output | magnitude; the code stands for (-1)^SIGN x (MAG + 1/2) LSB |
 | DONE | output | high for one clock when a new code is out |
+| CAL_DONE | output | high for one clock when a calibration's trim codes are out on MAG[7:0] |
 
 ## Timing
 
@@ -102,6 +104,61 @@ once per part at 27 C and 1.8 V: a short array bench measures both errors, the p
 that cancels their sum best is applied, the errors are measured again, and one code steps once
 if the residue is above 1/16 LSB. The codes are then held on TRIMP and TRIMN. A code t adds t/8
 LSB to its own array's C8. Offset and gain error are reported and never trimmed.
+
+## On-chip calibration
+
+The macro can find both trim codes itself, so a tester needs no separate array measurement. It
+measures each array's e with its own arrays and comparator and gives the codes by the
+production trim's rule.
+
+| Step | What the tester does |
+|---|---|
+| 1 | With EN high, set CAL high before a rising edge that opens a frame (cycle 0), as for TRIMP and TRIMN. |
+| 2 | Wait for CAL_DONE, 17 frames (17 us at 16 MHz) after that edge. DONE stays low and no input is sampled meanwhile. |
+| 3 | Read TRIMP from MAG[7:4] and TRIMN from MAG[3:0] (two's complement) while CAL_DONE is high; SIGN and MAG[8] are low. |
+| 4 | Set CAL low before the third rising edge after the one that raised CAL_DONE, so that the next frame is a conversion. |
+| 5 | Write the codes to TRIMP and TRIMN (or to the fuses that drive them). |
+
+Each of the first 16 frames measures one array with one polarity, in the order P+, P-, N+, N-,
+four times over:
+
+| Cycle | Action |
+|---|---|
+| 0-2 | the measured array's C8 at VREF and C7 to C0 at VSS (polarity +), or the reverse (polarity -); both top plates at VCM; the inputs are not sampled |
+| 2.5 | both top plates float |
+| 3 | the measured array swaps VREF and VSS, so its top plate moves by -2e LSB (+) or +2e LSB (-) |
+| 4-11 | the other array follows it with C4, C3, C2, C1 and its trim caps 3 to 0, one a clock |
+| 12 | the last decision resolves the other array's movement r to 1/16 LSB |
+| 13-15 | every plate to VCM |
+
+e = (r(-) - r(+)) / 4 for either array, so the comparator's offset and the charge injected at
+2.5 cancel. The 17th frame turns the four sums into the two codes: each is round(-8e),
+clamped to -8 to +7, and the codes are then stepped until they add up to
+round(-8 (e_P + e_N)), so the major-carry DNL is trimmed as the production trim trims it.
+A frame that starts with CAL low is a conversion, and EN or RST_N low drops a calibration
+under way, without CAL_DONE. A calibration should be run where the production trim is, at
+27 C and 1.8 V, and the codes held.
+
+The search resolves each e to 1/32 LSB, and the measuring array's own C4 to C1 and trim caps
+set its accuracy. In the model, over 1000 MIM mismatch samples at the kit's per-device 2.8 %um
+at each corner (runs/calibration_model.md, `make calibration-model`, from the block results of
+runs/signoff_2026-12-25c), the major-carry DNL after the search was at most 0.26 LSB and after
+the production trim at most 0.11 LSB, with no sample above 0.5 LSB either way. The found codes
+were more than one code from the production trim's on 2, 0 and 4 samples of 1000 at tt, ss_cold
+and ff_hot.
+
+On transistors the whole converter, the extracted arrays and every other block its schematic,
+was run through calibrations with the MIM at 2.8 %um, and each run's own arrays were measured
+for the reference: each measured top plate's flip in units of the same array's C4 step, with the
+production trim's rule applied. Over 10 seeds at tt and 5 at each of ss_cold and ff_hot with the
+macro's logic (K = 4, `make calibration-sweep`, runs/calibration.md), the found codes equalled
+the production rule's in 13 runs and lay one code from them in 7, never further. The reference
+errors agreed with the errors computed from the drawn MIM capacitances to 0.0006 LSB.
+
+![Major-carry DNL after the production trim and after the on-chip search, model](keesar_calibration_dnl.png)
+
+Drawn by scripts/calibration_model.py from the model, fed by the block decks of
+runs/signoff_2026-12-25c (extracted array, other blocks schematic).
 
 ## Performance
 
