@@ -2,6 +2,8 @@
 
 Made by `make calibration-sweep` (scripts/calibration_sweep.py with sweeps/calibration.toml). Each run is the calibration bench, `signoff sim sweeps/calibration.toml calibration --corner CORNER -j 1 --out build/calhelper/sweep_mixed_logic/CORNER_seed_SEED` with KEESAR_CALIBRATION_SEED=SEED and KEESAR_CALIBRATION_FRAMES=4: the whole converter goes through one calibration with the macro's own logic (K = 4, build/logic/keesar_sar_cosim.vvp), 16 measuring frames and the result frame. The MIM draws the kit's per-device 2.8 %um and the MOS devices the combined models' mismatch, on the run's own seed. The arrays are the extracted keesar_cdac and every other block is its schematic. No run recorded which build of the logic it loaded.
 
+The sweep ran on the working tree on top of commit 09680f0, while rtl/keesar_sar.sv was rebuilt through the revisions committed as 7aae3c7 and 118234e. Each revision computes the same codes from the same decisions: the logic bench's calibration cases and tests/test_calibration_rtl.py pass on the last one, and the first two were checked by the same cases while they stood. A second sweep on one build was started and stopped before it finished, to leave the machine to the sign-off run, and is not recorded.
+
 The reference e_P and e_N come from the same run: each measured top plate's flip, in units of the same array's C4 step, with the production trim's rule (joint_codes) applied to them. The columns marked capacitances give e from each MIM's value as ngspice drew it, with the extracted wiring between each bottom plate and the top plate, in the same units. A run passes when the found codes lie within one code of the reference on both arrays.
 
 | Corner | Seeds | Agree | 1 apart | More apart | Runs failed | Largest difference | Largest \|flips - capacitances\|, P and N (LSB) | CPU a run (min) |
