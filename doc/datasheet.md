@@ -10,7 +10,7 @@ with it the major-carry DNL stays within 0.5 LSB at 1.6 V from -20 to 85 C.
 Every figure here names its source: the whole converter on transistors with the drawn array
 extracted and the other blocks as schematics ("extracted array"), a block deck, or the
 error-and-noise model fed by block decks at the same corner ("model"). Unless a line says
-otherwise, figures come from the sign-off run recorded in runs/signoff_2026-12-25c (commit 222be18).
+otherwise, figures come from the sign-off run recorded in runs/signoff_2026-12-25d (commit 2a6ea4d).
 
 ## Operating conditions
 
@@ -153,7 +153,10 @@ for the reference: each measured top plate's flip in units of the same array's C
 production trim's rule applied. Over 10 seeds at tt and 5 at each of ss_cold and ff_hot with the
 macro's logic (K = 4, `make calibration-sweep`, runs/calibration.md), the found codes equalled
 the production rule's in 13 runs and lay one code from them in 7, never further. The reference
-errors agreed with the errors computed from the drawn MIM capacitances to 0.0006 LSB.
+errors agreed with the errors computed from the drawn MIM capacitances to 0.0006 LSB. The
+sign-off run's calibration bench, with the logic built for K = 1 to fit CI's time and seed 2,
+found +1 and -2, the production rule's codes on the same arrays (reference e_P = -0.129 and
+e_N = +0.256 LSB).
 
 ![Major-carry DNL after the production trim and after the on-chip search, model](keesar_calibration_dnl.png)
 
@@ -201,14 +204,16 @@ logic synthesised to sky130_fd_sc_hd and simulated as transistors on a supply of
 
 | Supply | Current (uA) |
 |---|---|
-| VDD, analog (with both samplers' boot cells) | 29.660 |
-| VDD, logic | 23.599 |
-| VREF, at the pin | 2.810 |
-| Total counted by the specification (VDD and VREF) | 56.069 (limit 100) |
-| VCM, at the pin (not counted) | 0.913 |
+| VDD, analog (with both samplers' boot cells) | 29.475 |
+| VDD, logic | 38.560 |
+| VREF, at the pin | 2.250 |
+| Total counted by the specification (VDD and VREF) | 70.285 (limit 100) |
+| VCM, at the pin (not counted) | 1.314 |
 
-At ss_cold and ff_hot the same bench gave 41.3 and 81.0 uA in all on this design
-(runs/power_corners.md, commit be565f8). EN low turns the comparator's bias off.
+The logic's share includes the calibration mode's registers, which are clocked in every
+conversion: before the calibration mode the logic drew 23.6 uA. At ss_cold and ff_hot the same
+bench gave 41.3 and 81.0 uA in all on the design before the calibration mode
+(runs/power_corners.md, commit be565f8); they were not run again. EN low turns the comparator's bias off.
 
 ## Noise
 
@@ -229,10 +234,10 @@ regeneration is under way and the switches' noise beyond kT/C.
 | Part | Area | Source |
 |---|---|---|
 | One capacitor array, keesar_cdac | 6868 um2 (75.2 x 91.4 um), used twice | the drawing, signoff's LVS check |
-| SAR logic, routed | 67.06 x 67.06 um = 4497 um2, 265 cells (48 flip-flops) | the stock flow, flow bench |
+| SAR logic with the calibration mode, routed | 112.84 x 112.84 um = 12732 um2, 923 cells (101 flip-flops) | the stock flow, flow bench |
 | Switch boxes, samplers, comparator | about 4000 um2 | estimate, not drawn |
 | Two boost capacitors (three 17 x 17 um MIM units a side) and their switches | about 1300 um2 | estimate, not drawn |
-| Macro | about 0.029 mm2 | the above and a fifth more for routing |
+| Macro | about 0.038 mm2 | the above and a fifth more for routing |
 
 ## Curves
 
@@ -278,3 +283,7 @@ of dummies at VCM and a metal2 shield at VCM under the bottom-plate tracks.
 - The model's SNDR, DNL and INL are the model's; no long transistor record was run.
 - The logic's flow is the stock OpenROAD flow on its own block; its connection to the analog
   core is not drawn.
+- The on-chip calibration runs on transistors in CI with the logic built for K = 1 on one seed at
+  tt; the macro's K = 4 is checked on transistors by the recorded sweep (20 seeds) and in the
+  logic bench. The calibration's registers are not clock-gated, so they draw about 15 uA of the
+  logic's current in every conversion.
