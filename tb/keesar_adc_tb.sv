@@ -198,21 +198,13 @@ module keesar_adc_tb;
         check_outputs(1'b1);
     end
 
-    // The measuring array follows the measured one's top plate: N goes up when DEC says P is
-    // above N, P when it says P is below. Its result is summed at edge 12.
+    // a calibration frame's decision, which must be known
     task automatic take_move();
         checks++;
         if (adc.DEC !== 1'b0 && adc.DEC !== 1'b1)
             fail($sformatf("DEC is %b at the edge of cycle %0d of calibration frame %0d", adc.DEC,
                            cycle, frame));
-        moves[cycle] = frame % 4 >= 2 ? !adc.DEC : adc.DEC;
-        if (cycle == 12)
-            case (frame % 4)
-                0: sum_p -= result(moves);
-                1: sum_p += result(moves);
-                2: sum_n -= result(moves);
-                default: sum_n += result(moves);
-            endcase
+        take_decision(frame, cycle, adc.DEC, moves, sum_p, sum_n);
     endtask
 
     always @(negedge CLK) begin

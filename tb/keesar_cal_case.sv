@@ -100,6 +100,21 @@ package keesar_cal_reference;
     endfunction
 
     // round(-8e) from a sum of 64K e, that is (4K - sum) / 8K rounded down
+    // The decision taken at the edge that opens `cycle` of `frame`, as the measuring array's move
+    // (N goes up when P is above, P when it is below), and the frame's result summed at edge 12
+    task automatic take_decision(input integer frame, input integer cycle, input logic dec,
+                                 inout logic [15:0] moves, inout integer sum_p,
+                                 inout integer sum_n);
+        moves[cycle] = frame % 4 >= 2 ? !dec : dec;
+        if (cycle == 12)
+            case (frame % 4)
+                0: sum_p -= result(moves);
+                1: sum_p += result(moves);
+                2: sum_n -= result(moves);
+                default: sum_n += result(moves);
+            endcase
+    endtask
+
     function automatic integer rounded(input integer sum, input integer k);
         integer size;
         size = 4 * k - sum;
@@ -260,14 +275,7 @@ module keesar_cal_case #(
             if (adc.DEC !== 1'b0 && adc.DEC !== 1'b1)
                 fail($sformatf("DEC is %b at the edge of cycle %0d of frame %0d", adc.DEC, cycle,
                                frame));
-            moves[cycle] = frame % 4 >= 2 ? !adc.DEC : adc.DEC;
-            if (cycle == 12)
-                case (frame % 4)
-                    0: sum_p -= result(moves);
-                    1: sum_p += result(moves);
-                    2: sum_n -= result(moves);
-                    default: sum_n += result(moves);
-                endcase
+            take_decision(frame, cycle, adc.DEC, moves, sum_p, sum_n);
         end
         if (running && calibrating && frame == 4 * K - 1 && cycle == 13)
             codes_wanted = codes(sum_p, sum_n, K);
