@@ -51,3 +51,9 @@ against a budget of 180 CPU-minutes. Most of it is the power deck, whose logic a
 grew from 176 to 757 cells: it took 22.0 minutes against 9.6 and was the last bench to finish.
 The flow (3.5 min on two cores against 1.4), the calibration bench (2.9 min) and slightly longer
 model and trim runs make up the rest.
+
+A second clean-clone `.ci/run` was made on commit 18af330, whose only change after 2a6ea4d is
+the logic bench's shared task for a calibration frame's decision: exit 0, both configurations
+SIGNOFF PASS, table.md of both configurations identical to the ones recorded here, 48.2 min of
+wall time and 230.8 CPU-minutes (user 13658 s and system 190 s), power deck 23.7 min, least
+free memory 2.9 GB. The figures above are those of the first run.
