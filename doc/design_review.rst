@@ -412,7 +412,7 @@ until it is built; they are on the pending list.
      - The track enable is now SAMP and SAMPE, formed inside keesar_sampler from the same
        SAMPE inverter that opens the top-plate switch, so the track gates open after the
        top plate whatever the wiring above. The bottom plates float until the boxes take
-       them to VCM at cycle 3. The datasheet says the input may change from cycle 2.5 on.
+       them to VCM at cycle 3. The datasheet gives the input hold time.
        Before the change the swap case gave 14 LSB at tt and 28 at ff_hot on this bench.
      - swap_after_sample (swap bench, tt and ff_hot)
    * - R17
@@ -480,8 +480,8 @@ a side against 3 uA) and the first conversion after power-up sound.
      - Serious
      - GATE falls sooner: the pass pfet now opens before the pull-down acts (B2), and TRACK
        falls a stage after the top-plate switch (B3). Some window remains while GATE falls to
-       the boost alone, so the datasheet gives an input hold time after the falling edge of
-       cycle 2, measured at each corner by a recorded sweep.
+       the boost alone, so the datasheet gives the input hold time, and a recorded sweep
+       measures the window at each corner.
      - swap_after_sample (0.1 clock); make sampler-hold (runs/sampler_hold.md)
    * - B2
      - When the pull-down took GATE down, Z stayed on the bottom plate and the pass pfet stayed
@@ -523,6 +523,12 @@ a side against 3 uA) and the first conversion after power-up sound.
        is stopped at once instead of running on.
      - tests/test_cosim_path.py (a cosimulated deck from a folder with capitals, and one
        whose program is missing); ``make demo`` once in a clone under a folder with capitals
+   * - R28
+     - The datasheet's 4 ns hold after CLK's fall left out the logic's clock-to-output delay;
+       at ss, 1.6 V a pin falling then moved the held input.
+     - Serious
+     - The input holds until cycle 3.
+     - none; the datasheet's timing section
 
 Review of the on-chip trim search
 ---------------------------------

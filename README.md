@@ -130,6 +130,10 @@ comparator's coming step, not built yet, and `.ci/run` prints that list before t
 | DONE | output | high for one clock when a new code is out |
 | CAL_DONE | output | high for one clock when a calibration's codes are out; DONE stays low through a calibration |
 
+VREF and VCM must not rise before VDD, because the VREF switches' n-wells sit on VDD and
+conduct from VREF while VDD is low. After power-up, codes are valid once VREF and VCM have
+settled at their pins (the board network's time constant is 1 us).
+
 ## Conversion
 
 | Cycle | Action |
@@ -146,7 +150,7 @@ the logic holds every box open while the sampler drives its plate.
 
 Each sampler forms its track enable, TRACK, from SAMP and SAMPE itself. TRACK falls on the
 same SAMPE inverter that opens the top-plate switch, so the track gates always open after the
-top plate, and a pin may move from cycle 2.5 on without touching the held charge. keesar_boot
+top plate, and a pin may move from cycle 3 on without touching the held charge. keesar_boot
 keeps a 1.8 pF capacitor charged to VDD while TRACK is low and puts it between the pin and
 GATE while TRACK is high. Its bottom plate is let go only once GATE is up, and at TRACK's fall
 it is taken to VSS first, so GATE comes down with it before the pull-down acts. No device of
@@ -295,7 +299,7 @@ Each make target below records its result, failures too, under runs/.
 | `make mismatch-sweep` | the trim bench's 20 seeds at the three corners with the MIM at the kit's per-device 2.8 %um, MOS mismatch unchanged | runs/mismatch_sweep.md |
 | `make array-mismatch-sweep` | the array bench over 200 seeds at tt with the MIM at 2.8 %um | runs/array_mismatch.md |
 | `make en-pulse` | the whole converter at tt and at ss_cold with a 20 ns EN-low pulse mid-conversion, then two conversions, with the bias starting again from nothing | runs/en_pulse.md |
-| `make sampler-hold` | benches/sampler_hold.sp at the three corners: one side's pin falling from 1.2 V to 0 V over 1 ns at delays from 0.5 to 6.25 ns after SAMPE falls, the held charge against a run with no step, and the input hold time that follows | runs/sampler_hold.md |
+| `make sampler-hold` | benches/sampler_hold.sp at the three corners: one side's pin falling from 1.2 V to 0 V over 1 ns at delays from 0.5 to 6.25 ns after SAMPE's buffer input falls, the held charge against a run with no step, and the hold time that follows, counted from SAMPE's buffer input | runs/sampler_hold.md |
 | `make trim-step` | benches/trim_step.sp on the extracted array at the three corners: each trim capacitor's step against C0's, with 1 fF on X for the sampler's reset switch | runs/trim_step.md |
 | `make calibration-model` | the on-chip trim search in the model on 1000 MIM mismatch samples at 2.8 %um at each corner, against the production trim | runs/calibration_model.md, doc/keesar_calibration_dnl.png |
 | `make calibration-sweep` | the calibration bench with the macro's logic (K = 4) on 10 seeds at tt and 5 at each of ss_cold and ff_hot | runs/calibration.md |

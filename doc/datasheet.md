@@ -26,6 +26,10 @@ otherwise, figures come from the sign-off run recorded in runs/signoff_2026-12-2
 
 One LSB is 2.4 V / 1024 = 2.34 mV differential.
 
+VREF and VCM must not rise before VDD, because the VREF switches' n-wells sit on VDD and
+conduct from VREF while VDD is low. After power-up, codes are valid once VREF and VCM have
+settled at their pins (the board network's time constant is 1 us).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -56,19 +60,20 @@ A conversion is 16 clocks. Cycle k starts at the k-th rising edge of CLK.
 | 13 | SIGN and MAG change, DONE is high for this clock |
 | 13-15 | idle, every plate at VCM |
 
-The input must hold for 4 ns after the falling edge of cycle 2 and may then change freely
+The input must hold until the rising edge that starts cycle 3 and may then change freely
 without touching the held input. Both pins swapped from full scale one way to full scale the
-other 0.1 clock (6.25 ns) after that edge, with a 1 ns edge, still give the held input's code
-at tt and at ff, 1.95 V, 85 C (the swap row, whole converter). The hold time comes from a
-sweep of one side, a pin falling from 1.2 V to 0 V over 1 ns at delays from 0.5 to 6.25 ns
-after the edge (runs/sampler_hold.md): 2 ns at tt, 4 ns at ss_cold and 3 ns at ff_hot, with
-the extracted array and the other blocks as schematics. A pin that falls sooner pulls the
-floating bottom plates down while the track switches are still closing, and the top plate
-below VSS loses charge to the top-plate switch. A rising pin does no harm. The pins see the
-sampler's own kicks through
-their 1 kOhm sources: the bottom plates, left at VCM, pull each pin towards VCM when tracking
-starts at cycle 0, and each pin dips for a ns or two when the track switches open after
-cycle 2.5. Both settle long before the next sample.
+other 0.1 clock (6.25 ns) after SAMPE's buffer input falls, with a 1 ns edge, still give the
+held input's code at tt and at ff, 1.95 V, 85 C (the swap row, whole converter). A sweep of
+one side, a pin falling from 1.2 V to 0 V over 1 ns at delays from 0.5 to 6.25 ns after
+SAMPE's buffer input falls (runs/sampler_hold.md), moves the held input by under 0.05 LSB
+from 2 ns on at tt, 4 ns at ss_cold and 3 ns at ff_hot, with the extracted array and the
+other blocks as schematics. The logic's clock-to-output delay comes before that, and at ss,
+1.6 V a pin that falls 4 ns after the falling edge of CLK fails. A pin that falls sooner
+pulls the floating bottom plates down while the track switches are still closing, and the
+top plate below VSS loses charge to the top-plate switch. A rising pin does no harm. The pins
+see the sampler's own kicks through their 1 kOhm sources: the bottom plates, left at VCM,
+pull each pin towards VCM when tracking starts at cycle 0, and each pin dips for a ns or two
+when the track switches open after cycle 2.5. Both settle long before the next sample.
 
 Read the code on the rising edge that ends cycle 13, or any time until cycle 13 of the next
 conversion. TRIMP and TRIMN are registered at the rising edge that starts cycle 0 and held for
@@ -80,7 +85,7 @@ track nfets' gates are bootstrapped to about 0.9 VDD above the pin, so the delay
 with the level. The sampler bench measures it on the P side through whole sampling windows at
 nine pin levels from 0.05 to 1.15 V:
 
-| Corner | Delay of the held input before the falling edge of cycle 2 | Spread over the pin's range |
+| Corner | Delay of the held input before SAMPE's buffer input falls | Spread over the pin's range |
 |---|---|---|
 | tt, 1.8 V, 27 C | 4.55 to 4.59 ns | 0.042 ns |
 | ss, 1.6 V, -20 C | 7.15 to 7.20 ns | 0.050 ns |
@@ -92,9 +97,9 @@ would bend the input, and at these spreads that costs less than 0.1 dB.
 EN low stops the converter at once, whatever the clock: the bias turns off, every plate goes to
 VCM, DONE goes low and the conversion under way is dropped. SIGN and MAG keep the last code.
 After EN rises, the first conversion starts at the fourth rising edge, so the bias has two
-whole clocks to settle before the input is held, and the first code is a whole one. If EN falls
-during cycle 13, SIGN and MAG may already carry the new code while DONE is cut short, so take a
-code only with DONE. RST_N low clears the code as well.
+whole clocks to settle before the input is held, and the first code is a whole one once VREF
+and VCM have settled. If EN falls during cycle 13, SIGN and MAG may already carry the new code
+while DONE is cut short, so take a code only with DONE. RST_N low clears the code as well.
 
 ## Production trim
 
